@@ -16,7 +16,7 @@ $(VENV)/.done: pyproject.toml
 
 check: all
 	$(PY) -m pytest -q tests
-	scripts/signoff-all.sh signoff/dsm_sky130.toml signoff/dsm_sg13g2.toml
+	scripts/signoff-all.sh signoff/primitives_sky130.toml signoff/dsm_sky130.toml signoff/dsm_sg13g2.toml
 
 clean:
 	rm -rf build

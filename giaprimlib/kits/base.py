@@ -2,7 +2,7 @@
 
 import numpy as np
 from laygo2.object.grid import OneDimGrid, RoutingGrid
-from laygo2.object.grid.core import CircularMappingArray
+from laygo2.object.grid.core import CircularMapping, CircularMappingArray
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
@@ -66,19 +66,19 @@ class Kit:
         vgrid = OneDimGrid(name=f"{name}_x", scope=[0, span], elements=np.array(sorted(xs)))
         hgrid = OneDimGrid(name=f"{name}_y", scope=[0, span], elements=np.array(sorted(ys)))
         nx, ny = len(xs), len(ys)
-        vlayer = CircularMappingArray(elements=np.array([[vertical[0], "drawing"]] * nx), dtype=object)
-        hlayer = CircularMappingArray(elements=np.array([[horizontal[0], "drawing"]] * ny), dtype=object)
-        pin_vlayer = CircularMappingArray(elements=np.array([[vertical[0], "pin"]] * nx), dtype=object)
-        pin_hlayer = CircularMappingArray(elements=np.array([[horizontal[0], "pin"]] * ny), dtype=object)
+        vlayer = CircularMapping(elements=np.array([[vertical[0], "drawing"]] * nx), dtype=object)
+        hlayer = CircularMapping(elements=np.array([[horizontal[0], "drawing"]] * ny), dtype=object)
+        pin_vlayer = CircularMapping(elements=np.array([[vertical[0], "pin"]] * nx), dtype=object)
+        pin_hlayer = CircularMapping(elements=np.array([[horizontal[0], "pin"]] * ny), dtype=object)
         viamap = CircularMappingArray(elements=np.array([[via] * ny] * nx, dtype=object), dtype=object)
         return RoutingGrid(
             name=name, vgrid=vgrid, hgrid=hgrid,
-            vwidth=CircularMappingArray(elements=np.array([vertical[1]] * nx)),
-            hwidth=CircularMappingArray(elements=np.array([horizontal[1]] * ny)),
-            vextension=CircularMappingArray(elements=np.array([vertical[2]] * nx)),
-            hextension=CircularMappingArray(elements=np.array([horizontal[2]] * ny)),
+            vwidth=CircularMapping(elements=np.array([vertical[1]] * nx)),
+            hwidth=CircularMapping(elements=np.array([horizontal[1]] * ny)),
+            vextension=CircularMapping(elements=np.array([vertical[2]] * nx)),
+            hextension=CircularMapping(elements=np.array([horizontal[2]] * ny)),
             vlayer=vlayer, hlayer=hlayer, pin_vlayer=pin_vlayer, pin_hlayer=pin_hlayer,
             viamap=viamap, primary_grid="vertical",
-            vextension0=CircularMappingArray(elements=np.array([vertical[2]] * nx)),
-            hextension0=CircularMappingArray(elements=np.array([horizontal[2]] * ny)),
+            vextension0=CircularMapping(elements=np.array([vertical[2]] * nx)),
+            hextension0=CircularMapping(elements=np.array([horizontal[2]] * ny)),
         )

@@ -1,0 +1,77 @@
+# Cells built for each kit
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import VirtualInstance
+
+from giaprimlib.kits.base import rect
+from giaprimlib.layout.export import flatten
+from giaprimlib.primitives import diffpair, guardring
+
+# Sizes in nm; fingers are per device
+DIFFPAIR_SIZES = {
+    "diffpair_s": {"kind": "n", "w": 1000, "l": 500, "fingers": 4},
+    "diffpair_m": {"kind": "n", "w": 2000, "l": 1000, "fingers": 4},
+    "diffpair_l": {"kind": "n", "w": 4000, "l": 1000, "fingers": 8},
+}
+GUARDRING_SIZES = {
+    "guardring_s": {"kind": "p", "width": 5000, "height": 5000},
+    "guardring_m": {"kind": "p", "width": 15000, "height": 8000},
+    "guardring_l": {"kind": "p", "width": 30000, "height": 15000},
+}
+RING_CLEARANCE = 600
+
+
+def extent(design):
+    boxes = np.array([xy for _, _, xy in flatten(design.elements.values())])
+    return boxes[:, 0, :].min(axis=0), boxes[:, 1, :].max(axis=0)
+
+
+def diffpair_in_ring(kit, name, size):
+    pair = diffpair.generate(kit, name=f"{name}_pair", **DIFFPAIR_SIZES[size])
+    low, high = extent(pair)
+    grid = kit.mfg_grid
+    offset = RING_CLEARANCE - low
+    offset -= offset % grid
+    width = int(high[0] - low[0]) + 2 * RING_CLEARANCE
+    height = int(high[1] - low[1]) + 2 * RING_CLEARANCE
+    width += -width % grid
+    height += -height % grid
+
+    design = Design(name=name)
+    guardring.generate(kit, "p" if DIFFPAIR_SIZES[size]["kind"] == "n" else "n", width, height, design=design)
+    del design.elements["B"]
+    design.pins.pop("B", None)
+    elements = {key: item for key, item in pair.elements.items() if key not in pair.pins}
+    design.append(VirtualInstance(xy=np.array(offset), libname="giaprimlib", cellname=f"{name}_pair",
+                                  native_elements=elements, unit_size=high - low, name="pair"))
+    for port, pin in pair.pins.items():
+        pin.xy = pin.xy + offset
+        design.append(pin)
+
+    # Strap the body tap to the top of the ring
+    body = pair.pins["B"].xy
+    x0 = int(body[0][0]) + 200
+    design.append(rect("met1", x0, int(body[0][1]), x0 + 400, height + kit.tap_height() // 2))
+    design.append(rect("met1", int(body[1][0]) - 600, int(body[0][1]), int(body[1][0]) - 200,
+                       height + kit.tap_height() // 2))
+    return design
+
+
+def diffpair_ring_schematic(kit, size):
+    circuit = diffpair.schematic(kit, **DIFFPAIR_SIZES[size])
+    return circuit
+
+
+def catalogue(kit):
+    """Name, layout generator, schematic, and drawing engine of every cell."""
+    cells = {}
+    for name, size in DIFFPAIR_SIZES.items():
+        cells[name] = (lambda k, n=name, s=size: diffpair.generate(k, name=n, **s),
+                       lambda k, s=size: diffpair.schematic(k, **s))
+    for name, size in GUARDRING_SIZES.items():
+        cells[name] = (lambda k, n=name, s=size: guardring.generate(k, name=n, **s),
+                       lambda k: guardring.schematic(k))
+    cells["diffpair_m_ring"] = (lambda k: diffpair_in_ring(k, "diffpair_m_ring", "diffpair_m"),
+                                lambda k: diffpair_ring_schematic(k, "diffpair_m"))
+    return cells
