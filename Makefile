@@ -4,10 +4,15 @@ PYTHON ?= python3
 VENV = .venv
 PY = $(VENV)/bin/python
 
-.PHONY: all check clean
+# One thread per numerical run
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
+
+.PHONY: all check clean kitdata sizing-report model-speed
 
 all: $(VENV)/.done
 	$(PY) -m giaprimlib.build --kit sky130 --out build
+	$(PY) -m giaprimlib.sizing --kit sky130 --kit sg13g2 --out build
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,6 +22,17 @@ $(VENV)/.done: pyproject.toml
 check: all
 	$(PY) -m pytest -q tests
 	scripts/signoff-all.sh signoff/primitives_sky130.toml signoff/dsm_sky130.toml signoff/dsm_sg13g2.toml
+
+# Regenerate the committed kit tables and the sizing report
+kitdata: $(VENV)/.done
+	$(PY) -m giaprimlib.sizing.kitdata sky130
+	$(PY) -m giaprimlib.sizing.kitdata sg13g2
+
+sizing-report: $(VENV)/.done
+	$(PY) -m giaprimlib.sizing.report --out doc/sizing.rst --json build
+
+model-speed: $(VENV)/.done
+	$(PY) scripts/model_speed.py
 
 clean:
 	rm -rf build

@@ -1,7 +1,12 @@
 Design review
 =============
 
-The modulator's loop, budgets and checks were examined for failing cases before any design work began, and each case below was mended in "giaprimlib architecture" (sections Specification, Modulator, Budgets, Benches and figures, Sign-off and CI budget). The table gives the case that failed, how severe it was, the change that mends it, and the test or run that will cover it. None of those tests or runs exists yet, so every row is not yet covered.
+The modulator's loop, budgets and checks were examined for failing cases, first before any design work and again after the trim and noise changes, and each case below was mended in "giaprimlib architecture" (sections Specification, Modulator, Budgets, Benches and figures, Sign-off and CI budget) or in the sizing. A later group of cases comes from a review of the sizing itself. The table gives the case that failed, how severe it was, the change that mends it (or the reason for none), and the test or run that covers it. Where that test or run is not built yet, the row says so and ``signoff/pending`` holds the item.
+
+The sizing figures quoted here are those of ``doc/sizing.rst``, which names the command and commit that made them.
+
+Plan of the loop and budgets
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -13,49 +18,137 @@ The modulator's loop, budgets and checks were examined for failing cases before 
      - Covered by
    * - With a noise transfer function of (1 - z^-1)^2, a 1-bit quantizer, OSR 64 and a -6 dBFS tone, the ideal loop reaches only 69.3 dB SQNR at the median and 65.8 dB at the worst start, so the sndr row falls to 68 dB or below once thermal noise is added.
      - Blocker
-     - A resonator from integrator 2 back to integrator 1 places the noise zero near 15 kHz, which gives about 73 dB median. Quantization noise is budgeted at -72 dB (worst start) and thermal noise with distortion at -77 dB on SKY130 and -75.5 dB on SG13G2. The stretch SNDR of 74 dB is expected out of reach.
-     - Behavioural SQNR over ten starting states at the testbench's tone and record, and the sndr row. Not yet covered.
+     - A resonator from integrator 2 back to integrator 1 places a noise zero in the band (now at 12 kHz, see below). The stretch SNDR of 74 dB is expected out of reach.
+     - ``tests/test_behavioural.py`` (the ideal loop stays under 73.2 dB, and the resonator raises the median), the SQNR tables of ``doc/sizing.rst``, and the sndr row, whose bench is not built yet.
    * - With k1 k2 = 1 and a DAC2 weight of 1.5, integrator 2 swings 3.7 to 6 FS at -3 dBFS (1.85 V per side on SKY130 against 0.66 V allowed), and clipping it drops SQNR to 50 dB.
      - Blocker
-     - Integrator 2 and DAC2 are scaled together by c (0.15 to 0.2), which leaves the 1-bit decisions unchanged.
-     - Behavioural peak at -3 dBFS over 65,536 cycles, and the swing_margin row. Not yet covered.
-   * - At k1 = 0.5, integrator 1 peaks at 1.17 FS (0.585 V of 0.66 V on SKY130 at 1.62 V), and the margin turns negative (-0.085 V) at the low-RC end.
+     - Integrator 2 and DAC2 are scaled together by c, which leaves the 1-bit decisions unchanged. The sizing gives c of about 0.1.
+     - ``tests/test_behavioural.py::test_scaling_of_integrator_two_leaves_the_bits``, the swing table of ``doc/sizing.rst``, ``tests/test_sizing.py`` (every swing row within 75%), and the swing_margin row, whose bench is not built yet.
+   * - At k1 = 0.5, integrator 1 peaks at 1.17 FS (0.585 V of 0.66 V on SKY130 at 1.62 V), and the margin turns negative at the low-RC end.
      - Major
-     - k1 is sized at the residual RC extreme after trim and at the lowest supply, for a peak of at most 75% of the allowed swing over 65,536 cycles (k1 about 0.3, C1 about 2.6 pF on SKY130 and 5.2 pF on SG13G2).
-     - Sizing report, and the swing_margin row at ss_hot_rcmin. Not yet covered.
-   * - The resistors' negative temperature coefficients made the slow-hot and fast-cold corners partly cancel, so the corners missed the RC extremes. On SG13G2 the RC product spans 0.59 to 1.59 times typical, and at the low end the ideal SQNR drops to 58.6 dB while integrator 1 clips by 0.28 V.
+     - k1 is sized at the highest loop gain that trim and drift allow and at the lowest supply, for a peak of at most 75% of the allowed swing over 65,536 cycles, on the loop with real OTAs (k1 0.30 on SKY130 and 0.283 on SG13G2).
+     - The sizing's scaling loop and ``tests/test_sizing.py``, and the swing_margin row at ss_hot_rcmin, whose bench is not built yet.
+   * - The resistors' negative temperature coefficients made the slow-hot and fast-cold corners partly cancel, so the corners missed the RC extremes (0.59 to 1.59 times typical on SG13G2), where the ideal SQNR dropped to 58.6 dB and integrator 1 clipped.
      - Blocker (SG13G2)
-     - The extreme corners are the RC extremes (ss_hot_rcmin and ff_cold_rcmax). Both integrator capacitors carry a 3-bit trim, which the testbench sets at each corner from the on-chip RC replica.
-     - The sndr, jitter and overload rows at both extreme corners, and the crossing runs. Not yet covered.
-   * - The DAC, reference and OTA entries of the noise budget were 2 to 3.5 dB optimistic. DAC sources at gm/Id = 8 contribute 2.7 times the R1 noise, the reference resistor's noise is copied into both DAC branches and folded into the band, and 250 nV/rtHz at OTA1 costs -80 dB.
+     - The extreme corners are the RC extremes (ss_hot_rcmin and ff_cold_rcmax), and both integrator capacitors carry a 5-bit trim found from an on-chip replica.
+     - The trim tables of ``doc/sizing.rst`` and ``tests/test_sizing.py`` (the array covers every corner from -40 to 85 C). The sndr, jitter and overload rows and the crossing runs are not built yet.
+   * - The DAC, reference and OTA entries of the noise budget were 2 to 3.5 dB optimistic.
      - Major
-     - DAC sources run at gm/Id of 4 or less with RC-filtered mirror gates, OTA1 stays under 150 nV/rtHz on both kits, and R1 is 250 kOhm on SG13G2.
-     - The sndr testbench's noise replica (inband_noise_uv), compared once with the budget's sum. Not yet covered.
-   * - With a static DAC state and only C1 around OTA1, the summing nodes of the noise replica sit at VCM plus or minus I R1 and the outputs rail, so the noise analysis linearises a saturated amplifier and reports a low, meaningless figure.
+     - DAC sources at gm/Id of 4 or less with gates filtered near 100 Hz, OTA1 under 130 nV/rtHz (SKY130) and 90 nV/rtHz (SG13G2), R1 of 250 kOhm on SG13G2. At gm/Id 4 the DAC1 entry is -84.5 dB on SKY130, not the -87 dB budgeted, and the sum still meets -78 dB.
+     - The noise budget of ``doc/sizing.rst``, ``tests/test_sizing.py::test_r1_noise_against_hand_calculation``, and the sndr bench's noise replica, which is not built yet.
+   * - With a static DAC state and only C1 around OTA1, the noise replica's summing nodes sit at VCM plus or minus I R1 and the outputs rail, so the noise analysis reports a meaningless figure.
      - Major
-     - The replica cancels the DAC current with the matching DC input, closes a testbench-only DC servo under 10 Hz around each OTA, and fails unless the summing nodes (within 1 mV) and outputs (within 10 mV) sit at VCM.
-     - A test that the testbench fails when the servo is removed, and the operating-point check in every sndr run. Not yet covered.
-   * - Most time points come from the clock, comparator, latch and DAC edges, so the runs as first costed need about 265 CPU minutes and CI cannot finish on 2 cores.
+     - The replica cancels the DAC current with the matching DC input, closes a testbench-only DC servo under 10 Hz, and fails unless the summing nodes and outputs sit at VCM.
+     - Not built yet (the sndr bench and a test that it fails without the servo).
+   * - Most time points come from the clock, comparator, latch and DAC edges, so the runs as first costed need about 265 CPU minutes, and CI cannot finish on 2 cores.
      - Blocker
-     - Points per period and time per point are measured on the real netlist first, and the cost per cycle is cut until the total is under 200 CPU minutes (lean clock path, C-only parasitics, the noise replica outside the transient, 64 settling cycles, tolerances held within 0.3 dB).
-     - The measured cost table of the first modulator issue, and CI's own run time. Not yet covered.
-   * - At 100 ps the jitter noise lies 4 to 7 dB under the quantization noise, so a whole-band difference with and without jitter misses 2 dB in most tone phases and can come out negative. The 1/T fault would then have no passing test to break.
+     - Points per period and time per point are measured on the real netlist first, and the whole check is held under 120 CPU minutes.
+     - Not built yet (the first modulator issue's cost table and CI's run time).
+   * - At 100 ps the jitter noise lies 4 to 7 dB under the quantization noise, so a whole-band difference with and without jitter cannot resolve it to 2 dB.
      - Major
-     - Jitter noise is estimated in the lower half of the band (bins 2 to 64 of 16384), scaled by the bin count and averaged over at least three seeds, and its standard error is printed.
-     - The hand-estimate test at 100 ps and 1 ns, and the transistor-level jitter study. Not yet covered.
-   * - Doubling the DAC unit's width in a ratioed mirror doubles its reference as well, and planting the fault on the ratio grows the integrators only 1.1 to 1.7 times, which the loop absorbs, so swing_margin never fails.
+     - Jitter noise is estimated in the lower half of the band (bins 2 to 64 of 16384), scaled by the bin count, averaged over at least three seeds, with its standard error printed. ``spectrum.band_noise`` serves this.
+     - Not built yet (the hand-estimate test and the transistor-level study).
+   * - Doubling the DAC unit's width in a ratioed mirror doubles its reference too, and planting the fault on the ratio of both DACs grows the integrators only 1.1 to 1.7 times.
      - Major
-     - The fault doubles the unit's mirror ratio against its reference device and fails the DAC's own row dac_ratio (unit current within 5% of its design ratio to VREF/R_REF).
-     - The dac_unit_doubled fault. Not yet covered.
-   * - Under a layout fault a testbench can read only nets labelled in the top cell. The integrator outputs carried no label, so the overload run would void instead of failing.
+     - The fault doubles the unit's mirror ratio against its reference device and fails the DAC's own row dac_ratio. In the model both DAC units doubled grow the integrators 1.7 and 1.1 times, while DAC1 alone doubled makes the loop unstable.
+     - The fault table of ``doc/sizing.rst``. The dac_unit_doubled fault is not built yet.
+   * - Under a layout fault a testbench can read only nets labelled in the top cell, and the integrator outputs carried no label.
      - Major
-     - Every probed net (the four integrator outputs and RCREP) is labelled in the dsm top cell.
-     - The integrator_resistor_halved fault, whose overload run must read those nets. Not yet covered.
-   * - A row that is shown out of reach can carry its records only in the locked file, which the project cannot change, so it could never be released.
+     - Every probed net (the four integrator outputs) is labelled in the dsm top cell.
+     - Not built yet (the integrator_resistor_halved fault, whose overload run must read them). In the model, R2 halved grows integrator 2 about 19 times.
+   * - A row shown out of reach can carry its records only in the locked file, which the project cannot change.
      - Major
-     - The three attempts' records are added to the locked row on request, with its limit unchanged.
-     - The release step. Not yet covered.
-   * - 8 ns for the comparator and latch alone exceeds 2% of T (7.8 ns) before the DAC drivers are counted.
+     - The records of three attempts are added to the locked row on request, with its limit unchanged.
+     - The release step.
+   * - 8 ns for the comparator and latch alone exceeds 2% of T before the DAC drivers are counted.
      - Minor
-     - The comparator and latch must settle in under 5 ns and the DAC switch drivers in under 2 ns at ss_hot_rcmin.
-     - The comparator_delay block row. Not yet covered.
+     - The comparator and latch must settle in under 5 ns and the drivers in under 2 ns at ss_hot_rcmin. The model takes 1.8% of T (7 ns), and a delay of 4% costs about 1.5 dB of median SQNR.
+     - The delay costs of ``doc/sizing.rst``. The comparator_delay row is not built yet.
+   * - A code set once at start-up does not hold over temperature: on SG13G2 rhigh moves from 1.154 to 0.867 of its 27 C value, so a die trimmed at -40 C and warmed to 85 C runs at a loop gain of about 1.33, its integrators grow about 1.33 times and its noise zero moves up. Each corner's bench trimmed again at its own temperature, so the rows could not see it.
+     - Major
+     - The trim is redone after a re-trim interval of temperature, and the extreme corners' benches trim at the corner's temperature moved by that interval toward 27 C. A static code gives a loop gain of 1.32 to 1.37 on both kits and a median SQNR of about 65 dB in the model.
+     - The static-code and bench-condition tables of ``doc/sizing.rst``. The sndr and overload benches with the shifted trim temperature are not built yet.
+   * - A symmetric resonator T network (125 kOhm arms, 500 Ohm shunt) loads integrator 1's summing node with about one arm, which raises OTA1's noise gain to 3 and adds twice R1's noise, about 67.5 dB SNDR at 27 C. A noise replica without the T network reported about 70 dB.
+     - Major
+     - The T network has an arm of 40 units (8 R1) at the summing node and the division at integrator 2's side, so OTA1's noise gain is 1.122 and the arm's entry is about -94 dB. The sndr bench's noise replica must hold the T network with its far end at VCM.
+     - ``tests/test_sizing.py`` (the arm against R1, the noise gain, the T network against nodal analysis). The noise replica is not built yet and its rule is in ``design/dsm.yaml`` and ``signoff/pending``.
+   * - An unbuffered replica capacitor of about 1 pF on a pin is halved in voltage by 1 pF of probe or pad, which reads as RC twice nominal and leads a user to the smallest capacitance, where a typical die overloads.
+     - Major
+     - The replica is read on chip by a trim comparator, and RCFLAG has its own output inverter and is loaded with 1 pF in every bench.
+     - The project's row trim_search_loaded (the search's result with 1 pF on RCFLAG against none), which is pending until the DAC is built.
+   * - The SQNR of a 4096-cycle record depends on the loop's start, and the worst of ten starts lay 3 to 4 dB under the median, so the margin was smaller than budgeted.
+     - Major
+     - The budget takes the worst of ten starts at each bench's own loop gain, and the sizing states the expected SNDR at the worst and the median start.
+     - The SQNR and expected-SNDR tables of ``doc/sizing.rst``.
+   * - A 4-bit array stepped 12% at its low end, and a search on "code too low" truncates, so the error was one-sided and up to a whole step.
+     - Major
+     - A 5-bit array, a replica whose fixed part is half a step small so the search ends on the nearest code, and one adverse step in the extreme corners' benches.
+     - ``tests/test_behavioural.py::test_trim_search_rounds_to_the_nearest_code`` and ``test_trim_search_ends_of_range``, and the bench-condition table of ``doc/sizing.rst``.
+   * - The replica was reset on the edge at which it was sampled, which drops it by about 4% of VREF in the first nanosecond, always toward "code too high".
+     - Major
+     - The replica charges for a whole period on alternate periods and is reset half a period after the sample.
+     - Not built yet (the DAC issue's replica bench).
+   * - The replica and the integrators shared their trim pins, so each search ran on the live loop and moved its code by up to eight steps.
+     - Major
+     - The replica has its own code pins (RTRIM), and TRIM moves one step every 64 periods in operation. A jump of five codes at once raises integrator 2's peak from 0.8 to 1.5 FS in the model.
+     - ``tests/test_behavioural.py::test_one_step_code_change_keeps_the_loop`` and the code-step table of ``doc/sizing.rst``. The transistor-level code-step run is not built yet.
+   * - The worst-start margin at 85 C on SG13G2 was 0.4 dB, because every thermal entry rises by 0.8 dB at 85 C.
+     - Major
+     - Thermal noise and distortion at most -78 dB at 27 C on both kits (-78.8 and -78.2 dB sized).
+     - ``tests/test_sizing.py`` (the sum against the description's limit) and the noise budget of ``doc/sizing.rst``.
+   * - The CI budget assumed an 8-core machine, while CI must end within 60 minutes on 2 cores.
+     - Major
+     - The whole ``make check`` is held under 120 CPU minutes.
+     - Not built yet (the first modulator issue's cost table).
+
+Sizing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - With the zero at 10 kHz the window of loop gain where the worst start stays within 0.5 dB of nominal is centred near 1.1, so the low end of the trimmed range falls outside it.
+     - Major
+     - The zero is placed at 12 kHz, where the window is centred near 1.
+     - The zero-placement table of ``doc/sizing.rst`` and ``tests/test_sizing.py`` (the zero within 3% of 12 kHz).
+   * - OTA2's unity-gain frequency of 5 MHz acts as excess loop delay and costs about 2 dB of SQNR.
+     - Major
+     - OTA2's budget is 20 MHz.
+     - The OTA and delay costs of ``doc/sizing.rst``. The OTA bench is not built yet.
+   * - The SKY130 resistor xhigh_po declares about -2470 ppm/K in the kit's model file, not -1500 ppm/K, and ngspice does not apply it, so the simulated resistor is flat and the SKY130 benches cannot show drift.
+     - Major
+     - The trim range and re-trim interval use the declared coefficients. The benches' blindness stays a listed miss. Scaling the resistor by the declared ratio in the SKY130 benches is a possible cure for the bench issue.
+     - ``tests/test_kitdata.py::test_simulated_drift_follows_declared_coefficients``, a listed miss.
+   * - The loop-gain window moves by one or two grid points with the seed, and where no interval fitted the sizing fell back to the shortest one without saying so.
+     - Major
+     - The window is taken on the loop with real OTAs over sixteen sets of ten starts, and the result records whether the window is met. On both kits it is not, so the interval is 5 K.
+     - ``tests/test_sizing.py::test_retrim_interval_meets_the_window``, a listed miss.
+   * - Parked trim units load the OTA outputs, most at code 0, and a single-stage OTA's bandwidth falls with the load. At half OTA2's bandwidth the worst of 40 starts fell to 65.8 dB SNDR at ff_cold_rcmax.
+     - Major
+     - Each OTA's unity-gain budget holds with all 31 units parked.
+     - The block budgets of ``doc/sizing.rst`` and the rule in ``design/dsm.yaml``. The OTA bench is not built yet.
+   * - The residual after trim assumes a trim comparator offset of 5 mV, while the only comparator row allows 30 mV, and at 15 mV no interval fits on SG13G2.
+     - Major
+     - A row of the project's own, trim_comparator_offset (3 sigma at most 5 mV, 30 samples).
+     - The trim_comparator_offset row, pending until the comparator is built.
+   * - If TRIM starts from code 0 at start-up and walks, the loop runs at a loop gain of about 2.3 for over a thousand periods.
+     - Minor
+     - At start-up the searched code is loaded before the loop is enabled.
+     - The rule in ``design/dsm.yaml``. The start-up run is not built yet.
+   * - The decision delay that the SQNR assumes (7 ns) has no row, and at 5% of T the worst of 40 starts falls to 66.9 dB.
+     - Minor
+     - The comparator_delay row of the comparator issue holds the comparator, latch and drivers to 7 ns at ss_hot_rcmin.
+     - Not built yet (the comparator_delay row).
+   * - The benches run at loop gains of about 0.91 to 1.06 and from one start, never at the bounds, where about 0.1% of starts fall below 68 dB in the model.
+     - Minor
+     - None. The bounds stack every error at its worst, and the expected SNDR at the bounds is stated.
+     - The SQNR table of ``doc/sizing.rst`` at the bounds.
+   * - A reading of the sizing gave the series arm of the T network as 9 units, which moves the zero to 14 kHz.
+     - None
+     - None, because the sizing writes 13 units on both kits from its own values. A netlist check of the zero from the drawn T network comes with the netlists.
+     - ``tests/test_sizing.py`` (the zero within 3% of 12 kHz).

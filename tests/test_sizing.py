@@ -1,0 +1,284 @@
+# Modulator sizing
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from giaprimlib import DesignError
+from giaprimlib.behavioural.loop import Loop
+from giaprimlib.sizing import description as blocks
+from giaprimlib.sizing import loopgain, noise, trim
+from giaprimlib.sizing.passives import Passives
+
+ROOT = Path(__file__).resolve().parents[1]
+KITS = ("sky130", "sg13g2")
+KT4 = 4 * 1.380649e-23 * 300.15
+
+
+class LinearPassives:
+    """RC that falls linearly with temperature, with its own slope per corner."""
+
+    corners = ("typ", "rcmin", "rcmax")
+
+    def __init__(self, slopes, levels=None):
+        self.slopes = slopes
+        self.levels = levels or {"typ": 1.0, "rcmin": 0.8, "rcmax": 1.25}
+
+    def rc(self, corner, temp):
+        return self.levels[corner] * (1 + self.slopes[corner] * (temp - 27))
+
+
+@pytest.fixture(scope="module")
+def sized():
+    results = {}
+    for kit in KITS:
+        path = ROOT / "build" / kit / "sizing.json"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run make, which writes it, before the tests")
+        results[kit] = json.loads(path.read_text())
+    return results
+
+
+def test_r1_noise_against_hand_calculation():
+    # 2 x 4kT x 500 kOhm x 20 kHz = 3.315e-10 V2 against 0.125 V2 is -85.76 dB
+    design = {"full_scale": 1.0, "r1": 500e3, "r2": 1.5e6, "k1": 0.3, "band": 20e3, "period": 1 / 2.56e6,
+              "dac1_current": 1e-6, "dac2_current": 0.125e-6, "gm_over_id": 4.0, "ota1_density": 130e-9,
+              "ota2_density": 200e-9, "t_series": 0.9e6, "t_arm": 4e6, "t_shunt": 0.1e6, "distortion_db": -85}
+    entries = noise.budget(design)
+    hand = 10 * np.log10(2 * KT4 * 500e3 * 20e3 / 0.125)
+    print(f"R1 entry {entries['r1']:.2f} dB against the hand value {hand:.2f} dB")
+    assert hand == pytest.approx(-85.76, abs=0.01)
+    assert entries["r1"] == pytest.approx(hand, abs=0.05)
+
+    # The arm sees 4 MOhm plus 0.9 MOhm in parallel with 0.1 MOhm
+    arm = 4e6 + 0.09e6
+    assert entries["ota1_noise_gain"] == pytest.approx(1 + 500e3 / arm, rel=1e-6)
+    assert entries["resonator_arm"] == pytest.approx(10 * np.log10(2 * KT4 / arm * 500e3 ** 2 * 20e3 / 0.125), abs=0.05)
+    assert entries["resonator_arm"] - entries["r1"] == pytest.approx(10 * np.log10(500e3 / arm), abs=0.05)
+
+
+def test_jitter_entry_against_hand_calculation():
+    # (100 ps / 390.625 ns)^2 x 2.35 / 64 against 0.125 is -77.2 dB
+    value = noise.jitter_db(100e-12, 1 / 2.56e6, 2.35, 64)
+    print(f"jitter entry {value:.2f} dB")
+    assert value == pytest.approx(-77.2, abs=0.05)
+
+
+def test_t_network_against_nodal_analysis():
+    series, arm, shunt = 0.9e6, 4e6, 0.1e6
+    conductance = np.array([[1 / series + 1 / arm + 1 / shunt]])
+    middle = np.linalg.solve(conductance, [1.0 / series])[0]
+    current = middle / arm
+    print(f"T network: {1 / current / 1e6:.3f} MOhm from nodal analysis")
+    assert noise.t_network_resistance(series, arm, shunt) == pytest.approx(1 / current, rel=1e-9)
+    assert noise.t_network_input(series, arm, shunt) == pytest.approx(arm + series * shunt / (series + shunt))
+
+
+def test_power_sum_and_sndr():
+    print("adding -80 dB and -80 dB, and an SQNR of 70 dB with thermal noise at -70 dB")
+    assert noise.power_sum_db([-80.0, -80.0]) == pytest.approx(-76.99, abs=0.01)
+    assert noise.sndr_db(70.0, -70.0) == pytest.approx(66.99, abs=0.01)
+
+
+def test_array_targets_and_capacitance():
+    array = trim.Array(bits=5, fixed_units=17, unit=0.036)
+    print(f"array from {array.low:.3f} to {array.high:.3f}, largest step {array.largest_step:.4f}")
+    assert array.low == pytest.approx(0.612)
+    assert array.high == pytest.approx(1.728)
+    assert array.capacitance(0) == pytest.approx(0.612)
+    assert array.target(1 / array.capacitance(11)) == pytest.approx(11)
+    assert array.largest_step == pytest.approx(1 / 17)
+    with pytest.raises(DesignError, match="outside 0 to 31"):
+        array.capacitance(32)
+    with pytest.raises(DesignError, match="outside 0 to 31"):
+        array.capacitance(-1)
+
+
+def test_design_array_covers_the_spread():
+    passives = LinearPassives({"typ": -2e-3, "rcmin": -2e-3, "rcmax": -2e-3})
+    array, low, high = trim.design_array(passives, 5, 0.02)
+    print(f"needed {low:.3f} to {high:.3f}, array {array.low:.3f} to {array.high:.3f}")
+    assert low == pytest.approx(1 / (1.25 * (1 + 2e-3 * 67)))
+    assert high == pytest.approx(1 / (0.8 * (1 - 2e-3 * 58)))
+    assert array.low <= low * 0.98 + 1e-12 and array.high >= high * 1.02 - 1e-12
+
+
+@pytest.mark.parametrize("steep", ["rcmin", "rcmax"])
+def test_drift_takes_the_steepest_corner_in_either_order(steep):
+    slopes = {"typ": -1e-3, "rcmin": -1e-3, "rcmax": -1e-3}
+    slopes[steep] = -3e-3
+    passives = LinearPassives(slopes)
+    value = trim.drift(passives, 20)
+    hand = max((1 - 3e-3 * (temp - 27)) / (1 - 3e-3 * (temp + 20 - 27)) for temp in range(-40, 66, 5))
+    print(f"steep corner {steep}: drift over 20 K {value:.4f}, hand {hand:.4f}")
+    assert value == pytest.approx(hand)
+
+
+def test_gain_bounds_against_hand_calculation():
+    array = trim.Array(bits=5, fixed_units=20, unit=0.03)
+    low, high = trim.gain_bounds(array, 0.04, 1.05)
+    print(f"bounds {low:.4f} to {high:.4f}")
+    assert high == pytest.approx(1.05 * 1.05 / 0.96)
+    assert low == pytest.approx(1 / (1.05 * 1.05 * 1.04))
+
+
+def test_retrim_interval_just_inside_and_just_past_the_window():
+    passives = LinearPassives({"typ": -2e-3, "rcmin": -2e-3, "rcmax": -2e-3})
+    array = trim.Array(bits=5, fixed_units=20, unit=0.03)
+    low15, high15 = trim.gain_bounds(array, 0.04, trim.drift(passives, 15))
+    low20, high20 = trim.gain_bounds(array, 0.04, trim.drift(passives, 20))
+    print(f"bounds {low15:.4f} to {high15:.4f} at 15 K, {low20:.4f} to {high20:.4f} at 20 K")
+
+    # A window edge just past the 15 K bound allows 15 K and no more
+    assert trim.retrim_interval(passives, array, 0.04, low15 - 1e-6, high15 + 1e-6, 5) == 15
+    assert trim.retrim_interval(passives, array, 0.04, low15 - 1e-6, high15 - 1e-6, 5) == 10
+    assert trim.retrim_interval(passives, array, 0.04, low15 + 1e-6, high15 + 1e-6, 5) == 10
+    assert trim.retrim_interval(passives, array, 0.04, low20 - 1e-6, high20 + 1e-6, 5) == 20
+    assert trim.retrim_interval(passives, array, 0.04, 0.99, 1.01, 5) is None
+
+
+def test_bench_condition_against_hand_calculation():
+    passives = LinearPassives({"typ": -2e-3, "rcmin": -2e-3, "rcmax": -2e-3})
+    array = trim.Array(bits=5, fixed_units=20, unit=0.03)
+    hot = trim.bench_condition(passives, array, "ss_hot_rcmin", 85, 15, -1)
+    rc_trim = 0.8 * (1 - 2e-3 * (70 - 27))
+    target = 1 / (rc_trim * 0.03) - 20
+    print(f"hot corner: trim at {hot['trim_temp']} C, target {hot['target']:.3f} (hand {target:.3f}), "
+          f"found {hot['found']}, run {hot['run_code']}")
+    assert hot["trim_temp"] == 70
+    assert hot["target"] == pytest.approx(target)
+    assert hot["found"] == int(round(target))
+    assert hot["run_code"] == hot["found"] - 1
+    assert hot["gain"] == pytest.approx(1 / (0.8 * (1 - 2e-3 * 58) * 0.03 * (20 + hot["run_code"])))
+    cold = trim.bench_condition(passives, array, "ff_cold_rcmax", -40, 15, +1)
+    assert cold["trim_temp"] == -25 and cold["run_code"] == cold["found"] + 1
+
+
+def test_window_edges_on_a_synthetic_curve(monkeypatch):
+    grid = loopgain.GRID
+
+    # Expected worst start: a plateau of 71 dB from 0.9 to 1.2 that falls by 4 dB per 0.1 outside
+    def curve(loop, factors, starts, **options):
+        level = 71 - 40 * np.clip(0.9 - factors, 0, None) - 40 * np.clip(factors - 1.2, 0, None)
+        return np.repeat(level[:, None], len(starts), axis=1)
+
+    monkeypatch.setattr(loopgain, "sqnr_over_starts", curve)
+    monkeypatch.setattr(loopgain, "starting_states", lambda loop, count, seed: np.zeros((count, 2)))
+    window = loopgain.window(Loop(k1=1.0, k2=1.0, dac2=1.5), margin_db=0.5)
+    print(f"synthetic window {window.low} to {window.high}")
+    assert window.nominal_db == pytest.approx(71.0)
+    # Smoothed over 0.85 to 0.95 the curve reads 70.4 dB at 0.9, just past the 70.5 dB edge, and 70.8 dB at 0.925
+    assert window.low == pytest.approx(0.925)
+    assert window.high == pytest.approx(1.175)
+    assert window.low in grid and window.high in grid
+
+
+def test_moving_average():
+    print("smoothing a step over three points")
+    assert np.allclose(loopgain.moving_average(np.array([0.0, 0.0, 3.0, 3.0]), 3), [0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(DesignError, match="odd"):
+        loopgain.moving_average(np.zeros(4), 4)
+
+
+def test_largest_scaling():
+    print("scaling to a 0.99 FS limit")
+    assert loopgain.largest_scaling(0.99, 3.3, 9.9) == pytest.approx((0.3, 0.1))
+    with pytest.raises(DesignError, match="must be positive"):
+        loopgain.largest_scaling(0.0, 3.3, 9.9)
+
+
+def test_passives_read_both_kits():
+    for kit in KITS:
+        passives = Passives.load(kit)
+        print(f"{kit}: RC from {passives.rc('rcmin', 85):.3f} to {passives.rc('rcmax', -40):.3f}, "
+              f"drift {passives.tc_ppm():.0f} ppm/K ({passives.drift_source['typ']})")
+        assert passives.rc("typ", 27) == pytest.approx(1.0, abs=1e-3)
+        assert passives.rc("rcmin", 85) < passives.rc("typ", 27) < passives.rc("rcmax", -40)
+        assert passives.rc("rcmax", -40) > passives.rc("typ", 27) > passives.rc("rcmin", 85)
+        assert passives.tc_ppm() < -1000
+    assert Passives.load("sky130").drift_source["typ"] == "declared"
+    assert Passives.load("sg13g2").drift_source["typ"] == "simulated"
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: Passives.load("nokit"), "no kit table for 'nokit'"),
+    (lambda: Passives.load("sky130").rc("slow", 27), "unknown passive corner"),
+    (lambda: Passives.load("sky130").rc("typ", 125), "outside the kit table"),
+    (lambda: Passives.load("sky130").mim_side(-1e-15), "capacitance must be positive"),
+    (lambda: Passives.load("sg13g2").unit_length(100.0), "shorter than its heads"),
+    (lambda: Loop(k1=0.3, k2=0.3, dac2=0.15).scaled(0.0), "loop-gain factor must be positive"),
+])
+def test_refusals(call, message):
+    print(f"expecting a refusal: {message}")
+    with pytest.raises(DesignError, match=message):
+        call()
+
+
+def test_mim_side_against_hand_calculation():
+    passives = Passives.load("sg13g2")
+    area, perimeter = passives.mim()
+    side = passives.mim_side(200e-15)
+    print(f"a 200 fF SG13G2 unit is {side:.3f} um square")
+    assert area * side ** 2 + 4 * perimeter * side == pytest.approx(200.0, rel=1e-9)
+
+
+def test_description_refuses_a_kit_and_a_missing_entry(tmp_path):
+    description = blocks.load()
+    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
+        blocks.kit_entries(description, "nokit")
+
+    print("dropping r1_ohm, making the DAC2 fraction negative and breaking the YAML")
+    text = (ROOT / "design" / "dsm.yaml").read_text()
+    missing = tmp_path / "missing.yaml"
+    missing.write_text(text.replace("    r1_ohm: 500.0e+3\n", ""))
+    with pytest.raises(DesignError, match="kits.sky130.r1_ohm is missing"):
+        blocks.kit_entries(blocks.load(missing), "sky130")
+    negative = tmp_path / "negative.yaml"
+    negative.write_text(text.replace("dac2_fraction: 0.125", "dac2_fraction: -0.125", 1))
+    with pytest.raises(DesignError, match="dac2_fraction must be a positive number"):
+        blocks.kit_entries(blocks.load(negative), "sky130")
+    garbled = tmp_path / "garbled.yaml"
+    garbled.write_text("loop: [unclosed\n")
+    with pytest.raises(DesignError, match="not valid YAML"):
+        blocks.load(garbled)
+    with pytest.raises(DesignError, match="cannot read"):
+        blocks.load(tmp_path / "absent.yaml")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_sized_design_meets_its_own_rules(sized, kit):
+    result = sized[kit]
+    entries = blocks.kit_entries(blocks.load(), kit)
+    loop, parts = result["loop"], result["components"]
+    print(f"{kit}: k1 {loop['k1']:.3f}, c {loop['c']:.3f}, zero {loop['zero_hz'] / 1e3:.2f} kHz, "
+          f"interval {result['trim']['retrim_interval_k']} K, noise {result['noise']['27']['sum']:.1f} dB")
+
+    # Coefficients against the components, a second calculation
+    period = 1 / 2.56e6
+    assert loop["k1"] == pytest.approx(period / (entries["r1_ohm"] * parts["c1_f"]))
+    assert loop["k2"] == pytest.approx(period / (parts["r2_ohm"] * parts["c2_f"]))
+    assert loop["dac2"] == pytest.approx(1.5 * loop["c"])
+    assert loop["zero_hz"] == pytest.approx(12e3, rel=0.03)
+
+    # Budgets and bounds
+    assert parts["t_arm_units"] >= 8 * parts["r1_units"]
+    assert result["noise"]["27"]["ota1_noise_gain"] <= 1.125
+    assert result["noise"]["27"]["sum"] <= entries["thermal_limit_db"]
+    assert all(row["use"] <= 0.75 for row in result["swing"])
+    assert result["trim"]["low"] <= result["trim"]["needed_low"]
+    assert result["trim"]["high"] >= result["trim"]["needed_high"]
+    assert all(expected["sndr_worst"] >= 68 for expected in result["expected"].values())
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: residual and one adverse step alone take the loop gain past "
+                                        "the window's edge on both kits, so no re-trim interval fits")
+@pytest.mark.parametrize("kit", KITS)
+def test_retrim_interval_meets_the_window(sized, kit):
+    trim_result = sized[kit]["trim"]
+    low, high = sized[kit]["loop"]["window"]
+    print(f"{kit}: window {low} to {high}, bounds {trim_result['gain_low']:.3f} to {trim_result['gain_high']:.3f} "
+          f"at {trim_result['retrim_interval_k']} K")
+    assert trim_result["window_met"]
+    assert low <= trim_result["gain_low"] and trim_result["gain_high"] <= high

@@ -21,12 +21,24 @@ Two commands do all the set-up.
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv/`, installs the package, and builds every layout and netlist from source (today the SKY130 primitives) into `build/KIT/gds/`, `build/KIT/netlist/` and `build/KIT/report/layout.md` |
+| `make` | creates `.venv/`, installs the package, builds every layout and netlist from source (today the SKY130 primitives) into `build/KIT/gds/`, `build/KIT/netlist/` and `build/KIT/report/layout.md`, and sizes the modulator on both kits into `build/KIT/sizing.json` |
 | `make check` | runs `make`, then pytest, then `signoff run` on every configuration under `signoff/`, and prints `signoff/pending` |
 
 Each signoff log is kept in `build/signoff-NAME.txt`. The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` accepts it so that work in progress can land. Any other verdict, or a non-zero exit, makes `make check` fail after every configuration has been run.
 
 `make clean` removes `build/`.
+
+## Sizing and the behavioural model
+
+The sizing reads `design/dsm.yaml`, the locked limits files and the kit tables in `giaprimlib/sizing/kitdata/`, and fixes every loop coefficient, component, trim setting and block budget of the modulator. Its method, its tables and the places where it departs from the architecture are in `doc/sizing.rst`. The behavioural loop model that it uses is in `giaprimlib/behavioural/`, and every SNDR figure of the project comes from `giaprimlib/measure/spectrum.py`.
+
+| command | what it does |
+|---|---|
+| `make kitdata` | measures the kit tables again with ngspice (a few seconds per kit) |
+| `make sizing-report` | sizes both kits and writes `doc/sizing.rst` with the longer tables (about 2 CPU minutes) |
+| `make model-speed` | times the behavioural model over 65,536 cycles |
+
+The kit tables and `doc/sizing.rst` are generated and committed with their generators. Regenerate them rather than editing them.
 
 ## Repository
 
