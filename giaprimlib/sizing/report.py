@@ -119,11 +119,13 @@ def study(kit, description, result):
     # OTA and delay costs at nominal loop gain
     print(f"report: {kit} OTA and delay costs")
     many = starting_states(loop, count=40, seed=description["loop"]["start_seed"])
+    period = 1 / description["clock_hz"]
     ideal = dataclasses.replace(loop, gain1=None, unity1=None, gain2=None, unity2=None, delay=0.0)
     costs = []
     for label, changed in (("ideal OTAs, no delay", ideal), ("as sized", loop),
                            ("OTA1 at 40 dB", dataclasses.replace(loop, gain1=100.0)),
                            ("OTA1 at 2.5 MHz", dataclasses.replace(loop, unity1=loop.unity1 / 2)),
+                           ("OTA2 at 5 MHz", dataclasses.replace(loop, unity2=2 * np.pi * 5e6 * period)),
                            ("delay of 4% of T", dataclasses.replace(loop, delay=0.04))):
         values = sqnr_over_starts(changed, [1.0], many)[0]
         costs.append((label, float(np.median(values)), float(values.reshape(4, 10).min(axis=1).mean())))
