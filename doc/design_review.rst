@@ -50,23 +50,23 @@ Plan of the loop and budgets
      - Not built yet (the hand-estimate test and the transistor-level study).
    * - Doubling the DAC unit's width in a ratioed mirror doubles its reference too, and planting the fault on the ratio of both DACs grows the integrators only 1.1 to 1.7 times.
      - Major
-     - The fault doubles the unit's mirror ratio against its reference device and fails the DAC's own row dac_ratio. In the model both DAC units doubled grow the integrators 1.7 and 1.1 times, while DAC1 alone doubled makes the loop unstable.
+     - The fault doubles the unit's mirror ratio against its reference device and fails the DAC's own row dac_ratio. In the model both DAC units doubled grow integrator 1 about 1.5 times and leave integrator 2 within 6%, while DAC1 alone doubled makes the loop unstable.
      - The fault table of ``doc/sizing.rst``. The dac_unit_doubled fault is not built yet.
    * - Under a layout fault a testbench can read only nets labelled in the top cell, and the integrator outputs carried no label.
      - Major
      - Every probed net (the four integrator outputs) is labelled in the dsm top cell.
-     - Not built yet (the integrator_resistor_halved fault, whose overload run must read them). In the model, R2 halved grows integrator 2 about 19 times.
+     - Not built yet (the integrator_resistor_halved fault, whose overload run must read them). In the model, R2 halved grows integrator 2 11 to 15 times.
    * - A row shown out of reach can carry its records only in the locked file, which the project cannot change.
      - Major
      - The records of three attempts are added to the locked row on request, with its limit unchanged.
      - The release step.
    * - 8 ns for the comparator and latch alone exceeds 2% of T before the DAC drivers are counted.
      - Minor
-     - The comparator and latch must settle in under 5 ns and the drivers in under 2 ns at ss_hot_rcmin. The model takes 1.8% of T (7 ns), and a delay of 4% costs about 1.5 dB of median SQNR.
+     - The comparator and latch must settle in under 5 ns and the drivers in under 2 ns at ss_hot_rcmin. The model takes 1.8% of T (7 ns), and a delay of 4% costs up to 1 dB of median SQNR.
      - The delay costs of ``doc/sizing.rst``. The comparator_delay row is not built yet.
-   * - A code set once at start-up does not hold over temperature: on SG13G2 rhigh moves from 1.154 to 0.867 of its 27 C value, so a die trimmed at -40 C and warmed to 85 C runs at a loop gain of about 1.33, its integrators grow about 1.33 times and its noise zero moves up. Each corner's bench trimmed again at its own temperature, so the rows could not see it.
+   * - A code set once at start-up does not hold over temperature: on SG13G2 rhigh moves from 1.164 to 0.874 of its 27 C value (kit table), so a die trimmed at -40 C and warmed to 85 C runs at a loop gain of about 1.33, its integrators grow about 1.33 times and its noise zero moves up. Each corner's bench trimmed again at its own temperature, so the rows could not see it.
      - Major
-     - The trim is redone after a re-trim interval of temperature, and the extreme corners' benches trim at the corner's temperature moved by that interval toward 27 C. A static code gives a loop gain of 1.32 to 1.37 on both kits and a median SQNR of about 65 dB in the model.
+     - The trim is redone after a re-trim interval of temperature, and the extreme corners' benches trim at the corner's temperature moved by that interval toward 27 C. A static code gives a loop gain of 1.32 to 1.37 on both kits and a median SQNR of 66 to 67 dB in the model.
      - The static-code and bench-condition tables of ``doc/sizing.rst``. The sndr and overload benches with the shifted trim temperature are not built yet.
    * - A symmetric resonator T network (125 kOhm arms, 500 Ohm shunt) loads integrator 1's summing node with about one arm, which raises OTA1's noise gain to 3 and adds twice R1's noise, about 67.5 dB SNDR at 27 C. A noise replica without the T network reported about 70 dB.
      - Major
@@ -76,7 +76,7 @@ Plan of the loop and budgets
      - Major
      - The replica is read on chip by a trim comparator, and RCFLAG has its own output inverter and is loaded with 1 pF in every bench.
      - The project's row trim_search_loaded (the search's result with 1 pF on RCFLAG against none), which is pending until the DAC is built.
-   * - The SQNR of a 4096-cycle record depends on the loop's start, and the worst of ten starts lay 3 to 4 dB under the median, so the margin was smaller than budgeted.
+   * - The SQNR of a 4096-cycle record depends on the loop's start, and the worst of ten starts lies 1 to 4 dB under the median, so the margin was smaller than budgeted.
      - Major
      - The budget takes the worst of ten starts at each bench's own loop gain, and the sizing states the expected SNDR at the worst and the median start.
      - The SQNR and expected-SNDR tables of ``doc/sizing.rst``.
@@ -90,8 +90,8 @@ Plan of the loop and budgets
      - Not built yet (the DAC issue's replica bench).
    * - The replica and the integrators shared their trim pins, so each search ran on the live loop and moved its code by up to eight steps.
      - Major
-     - The replica has its own code pins (RTRIM), and TRIM moves one step every 64 periods in operation. A jump of five codes at once raises integrator 2's peak from 0.8 to 1.5 FS in the model.
-     - ``tests/test_behavioural.py::test_one_step_code_change_keeps_the_loop`` and the code-step table of ``doc/sizing.rst``. The transistor-level code-step run is not built yet.
+     - The replica has its own code pins (RTRIM), and TRIM moves one step every 64 periods in operation. A jump of five codes at once raises integrator 2's peak from about 0.95 to about 1.2 FS at the highest loop gain in the model.
+     - ``tests/test_behavioural.py::test_one_step_code_change_keeps_the_loop``, ``tests/test_sizing.py::test_one_step_at_the_highest_loop_gain`` (a listed miss on SG13G2, where one step costs 1.4 dB of median SQNR) and the code-step table of ``doc/sizing.rst``. The transistor-level code-step run is not built yet.
    * - The worst-start margin at 85 C on SG13G2 was 0.4 dB, because every thermal entry rises by 0.8 dB at 85 C.
      - Major
      - Thermal noise and distortion at most -78 dB at 27 C on both kits (-78.8 and -78.2 dB sized).
@@ -116,7 +116,7 @@ Sizing
      - Major
      - The zero is placed at 12 kHz, where the window is centred near 1.
      - The zero-placement table of ``doc/sizing.rst`` and ``tests/test_sizing.py`` (the zero within 3% of 12 kHz).
-   * - OTA2's unity-gain frequency of 5 MHz acts as excess loop delay and costs about 2 dB of SQNR.
+   * - OTA2's unity-gain frequency of 5 MHz acts as excess loop delay and costs 0.7 to 1.9 dB of median SQNR.
      - Major
      - OTA2's budget is 20 MHz.
      - The OTA and delay costs of ``doc/sizing.rst``. The OTA bench is not built yet.
@@ -128,11 +128,11 @@ Sizing
      - Major
      - The window is taken on the loop with real OTAs over sixteen sets of ten starts, and the result records whether the window is met. On both kits it is not, so the interval is 5 K.
      - ``tests/test_sizing.py::test_retrim_interval_meets_the_window``, a listed miss.
-   * - Parked trim units load the OTA outputs, most at code 0, and a single-stage OTA's bandwidth falls with the load. At half OTA2's bandwidth the worst of 40 starts fell to 65.8 dB SNDR at ff_cold_rcmax.
+   * - Parked trim units load the OTA outputs, most at code 0, and a single-stage OTA's bandwidth falls with the load, which costs SQNR as a slow OTA2 does.
      - Major
      - Each OTA's unity-gain budget holds with all 31 units parked.
      - The block budgets of ``doc/sizing.rst`` and the rule in ``design/dsm.yaml``. The OTA bench is not built yet.
-   * - The residual after trim assumes a trim comparator offset of 5 mV, while the only comparator row allows 30 mV, and at 15 mV no interval fits on SG13G2.
+   * - The residual after trim assumes a trim comparator offset of 5 mV, while the only comparator row allows 30 mV, which would widen the residual by up to 4.6% of loop gain.
      - Major
      - A row of the project's own, trim_comparator_offset (3 sigma at most 5 mV, 30 samples).
      - The trim_comparator_offset row, pending until the comparator is built.
@@ -140,11 +140,11 @@ Sizing
      - Minor
      - At start-up the searched code is loaded before the loop is enabled.
      - The rule in ``design/dsm.yaml``. The start-up run is not built yet.
-   * - The decision delay that the SQNR assumes (7 ns) has no row, and at 5% of T the worst of 40 starts falls to 66.9 dB.
+   * - The decision delay that the SQNR assumes (7 ns) has no row, and a longer delay costs SQNR.
      - Minor
      - The comparator_delay row of the comparator issue holds the comparator, latch and drivers to 7 ns at ss_hot_rcmin.
      - Not built yet (the comparator_delay row).
-   * - The benches run at loop gains of about 0.91 to 1.06 and from one start, never at the bounds, where about 0.1% of starts fall below 68 dB in the model.
+   * - The benches run at loop gains of about 0.91 to 1.04 and from one start, never at the bounds, where the worst of ten starts is lower.
      - Minor
      - None. The bounds stack every error at its worst, and the expected SNDR at the bounds is stated.
      - The SQNR table of ``doc/sizing.rst`` at the bounds.

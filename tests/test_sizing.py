@@ -7,9 +7,12 @@ import numpy as np
 import pytest
 
 from giaprimlib import DesignError
-from giaprimlib.behavioural.loop import Loop
+from giaprimlib.behavioural.loop import Loop, simulate
+from giaprimlib.behavioural.study import RECORD, SETTLE, sqnr, starting_states
+from giaprimlib.behavioural.trim import code_steps
 from giaprimlib.sizing import description as blocks
 from giaprimlib.sizing import loopgain, noise, trim
+from giaprimlib.sizing.design import real_loop
 from giaprimlib.sizing.passives import Passives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -282,3 +285,33 @@ def test_retrim_interval_meets_the_window(sized, kit):
           f"at {trim_result['retrim_interval_k']} K")
     assert trim_result["window_met"]
     assert low <= trim_result["gain_low"] and trim_result["gain_high"] <= high
+
+
+def one_step_at_the_highest_gain(result):
+    description = blocks.load()
+    trim_result = result["trim"]
+    loop = real_loop({**result["loop"], **result["components"]}, description["loop"], 1 / description["clock_hz"])
+    starts = starting_states(loop, count=10, seed=description["loop"]["start_seed"])
+    array = trim.Array(trim_result["bits"], trim_result["fixed_units"], trim_result["unit"])
+    capacitance = array.capacitance(np.arange(array.codes))
+    code = int(trim_result["bench"]["ss_hot_rcmin"]["run_code"])
+    cycles = SETTLE + 2048 + RECORD
+    outcome = {}
+    stepped = code_steps(code, code - 1, cycles, first=SETTLE + 2048)
+    for label, codes in (("held", np.full(cycles, code)), ("stepped", stepped)):
+        gains = trim_result["gain_high"] * capacitance[code] / capacitance[codes]
+        run = simulate(loop, cycles, amplitude=10 ** (-3 / 20), start=starts,
+                       gain=np.repeat(gains[:, None], len(starts), axis=1), peaks_from=SETTLE)
+        outcome[label] = (max(run.peak1.max(), run.peak2.max()), float(np.median(sqnr(run, settle=cycles - RECORD))))
+    return outcome
+
+
+@pytest.mark.parametrize("kit", [pytest.param("sky130"), pytest.param("sg13g2", marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: one step at the highest loop gain lowers the median SQNR by 1.4 dB"))])
+def test_one_step_at_the_highest_loop_gain(sized, kit):
+    outcome = one_step_at_the_highest_gain(sized[kit])
+    allowed = sized[kit]["inputs"]["allowed_fs"]
+    print(f"{kit}: held peak {outcome['held'][0]:.3f} FS, median {outcome['held'][1]:.1f} dB; "
+          f"one step peak {outcome['stepped'][0]:.3f} FS, median {outcome['stepped'][1]:.1f} dB")
+    assert outcome["stepped"][0] < allowed
+    assert abs(outcome["stepped"][1] - outcome["held"][1]) < 1.0
