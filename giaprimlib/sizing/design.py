@@ -64,7 +64,6 @@ def size(kit, description=None, passives=None):
              for name, adverse in ADVERSE.items()}
 
     # First scaling from the ideal loop at the highest loop gain
-    starts = starting_states(shape, count=loop_entries["starts"], seed=loop_entries["start_seed"])
     per_k1, per_c = loopgain.normalised_peaks(shape, [gain_high], starts)
     k1_most, c = loopgain.largest_scaling(limit, per_k1[0], per_c[0])
     dac2_fraction = Fraction(entries["dac2_fraction"]).limit_denominator(64)
