@@ -250,6 +250,18 @@ def test_simulate_refuses_bad_gain(gain, message):
         simulate(resonated(), 100, gain=gain)
 
 
+def test_one_gain_sequence_serves_every_start():
+    loop = resonated()
+    starts = starting_states(loop, count=3)
+    sequence = np.full((600, 1), 1.0)
+    sequence[300:] = 1.05
+    print("one loop-gain sequence for three starts, against the same sequence given per start")
+    shared = simulate(loop, 600, start=starts, gain=sequence)
+    separate = simulate(loop, 600, start=starts, gain=np.repeat(sequence, 3, axis=1))
+    assert np.array_equal(shared.decisions, separate.decisions)
+    assert np.allclose(shared.peak1, separate.peak1) and np.allclose(shared.peak2, separate.peak2)
+
+
 def test_simulate_refuses_mismatched_batches():
     print("giving three starts with two loop-gain factors")
     with pytest.raises(DesignError, match="batch sizes disagree"):

@@ -7,12 +7,12 @@ import numpy as np
 import pytest
 
 from giaprimlib import DesignError
-from giaprimlib.behavioural.loop import Loop, simulate
-from giaprimlib.behavioural.study import RECORD, SETTLE, sqnr, starting_states
-from giaprimlib.behavioural.trim import code_steps
+from giaprimlib.behavioural.loop import Loop
+from giaprimlib.behavioural.study import starting_states
 from giaprimlib.sizing import description as blocks
 from giaprimlib.sizing import loopgain, noise, trim
 from giaprimlib.sizing.design import real_loop
+from giaprimlib.sizing.report import code_step
 from giaprimlib.sizing.passives import Passives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -293,16 +293,11 @@ def one_step_at_the_highest_gain(result):
     loop = real_loop({**result["loop"], **result["components"]}, description["loop"], 1 / description["clock_hz"])
     starts = starting_states(loop, count=10, seed=description["loop"]["start_seed"])
     array = trim.Array(trim_result["bits"], trim_result["fixed_units"], trim_result["unit"])
-    capacitance = array.capacitance(np.arange(array.codes))
     code = int(trim_result["bench"]["ss_hot_rcmin"]["run_code"])
-    cycles = SETTLE + 2048 + RECORD
     outcome = {}
-    stepped = code_steps(code, code - 1, cycles, first=SETTLE + 2048)
-    for label, codes in (("held", np.full(cycles, code)), ("stepped", stepped)):
-        gains = trim_result["gain_high"] * capacitance[code] / capacitance[codes]
-        run = simulate(loop, cycles, amplitude=10 ** (-3 / 20), start=starts,
-                       gain=np.repeat(gains[:, None], len(starts), axis=1), peaks_from=SETTLE)
-        outcome[label] = (max(run.peak1.max(), run.peak2.max()), float(np.median(sqnr(run, settle=cycles - RECORD))))
+    for label, steps in (("held", 0), ("stepped", 1)):
+        peak1, peak2, median = code_step(loop, starts, array, trim_result["gain_high"], code, steps, 64)
+        outcome[label] = (max(peak1, peak2), median)
     return outcome
 
 

@@ -163,6 +163,8 @@ def simulate(loop, cycles, amplitude=0.5, tone_bin=7, record=4096, phase=0.0, st
     batch = _batch_size(gain, start, dac_error, edge_error, cycles)
     if gain.ndim < 2:
         gain = np.broadcast_to(gain, (batch,))[None, :]
+    else:
+        gain = np.broadcast_to(gain, (cycles, batch))
     if np.any(~np.isfinite(gain)) or np.any(gain <= 0):
         raise DesignError("loop-gain factors must be positive and finite")
 
@@ -224,9 +226,10 @@ def simulate(loop, cycles, amplitude=0.5, tone_bin=7, record=4096, phase=0.0, st
             inner = _apply(matrices["sub_state"], state, per_column)
             inner += _apply_input(matrices["sub_old"], level_old, per_column)
             inner += _apply_input(matrices["sub_new"], level, per_column)
-            inner = inner.reshape(batch, substeps, size)
-            peak1 = np.maximum(peak1, np.maximum(np.abs(inner[:, :, outputs[0]]).max(axis=1), np.abs(state[:, outputs[0]])))
-            peak2 = np.maximum(peak2, np.maximum(np.abs(inner[:, :, outputs[1]]).max(axis=1), np.abs(state[:, outputs[1]])))
+            inner = np.abs(inner.reshape(batch, substeps, size)[:, :, outputs]).max(axis=1)
+            inner = np.maximum(inner, np.abs(state[:, outputs]))
+            peak1 = np.maximum(peak1, inner[:, 0])
+            peak2 = np.maximum(peak2, inner[:, 1])
 
         # Advance one period, the old level first while the decision travels
         state = (_apply(matrices["state"], state, per_column)

@@ -103,17 +103,8 @@ def study(kit, description, result):
 
     # Code steps while running at -3 dBFS
     code = int(trim_result["bench"]["ss_hot_rcmin"]["run_code"])
-    capacitance = array.capacitance(np.arange(array.codes))
-    cycles = SETTLE + 2048 + RECORD
-    steps = []
-    for label, codes in (("held", np.full(cycles, code)),
-                         ("one step", code_steps(code, code - 1, cycles, first=SETTLE + 2048)),
-                         ("five steps at once", code_steps(code, code - 5, cycles, first=SETTLE + 2048, every=1))):
-        gains = high * capacitance[code] / capacitance[codes]
-        run = simulate(loop, cycles, amplitude=10 ** (-3 / 20), start=starts,
-                       gain=np.repeat(gains[:, None], len(starts), axis=1), peaks_from=SETTLE)
-        values = sqnr(run, settle=cycles - RECORD)
-        steps.append((label, float(run.peak1.max()), float(run.peak2.max()), float(np.median(values))))
+    steps = [(label, *code_step(loop, starts, array, high, code, size, every))
+             for label, size, every in (("held", 0, 64), ("one step", 1, 64), ("five steps at once", 5, 1))]
     tables["steps"] = (code, steps)
 
     # OTA and delay costs at nominal loop gain
@@ -230,6 +221,20 @@ def budgets(kit, description, result):
 
 def rows_margin(inputs):
     return inputs["vdd_low_v"] / 2 - inputs["allowed_side_v"]
+
+
+def code_step(loop, starts, array, gain, code, steps, every):
+    """Peaks and median SQNR at -3 dBFS while the code moves down by steps after 2,112 cycles.
+
+    The loop runs at the given loop gain for the starting code, and the SQNR is that of the last
+    4,096 cycles.
+    """
+    cycles = SETTLE + 2048 + RECORD
+    codes = code_steps(code, code - steps, cycles, first=SETTLE + 2048, every=every)
+    capacitance = array.capacitance(np.arange(array.codes))
+    gains = gain * capacitance[code] / capacitance[codes]
+    run = simulate(loop, cycles, amplitude=10 ** (-3 / 20), start=starts, gain=gains[:, None], peaks_from=SETTLE)
+    return float(run.peak1.max()), float(run.peak2.max()), float(np.median(sqnr(run, settle=cycles - RECORD)))
 
 
 def margin(value, limit):
