@@ -11,7 +11,7 @@ export OMP_NUM_THREADS = 1
 .PHONY: all check clean kitdata sizing-report model-speed
 
 all: $(VENV)/.done
-	$(PY) -m giaprimlib.build --kit sky130 --out build
+	$(PY) -m giaprimlib.build --kit sky130 --kit sg13g2 --out build
 	$(PY) -m giaprimlib.sizing --kit sky130 --kit sg13g2 --out build
 
 $(VENV)/.done: pyproject.toml
@@ -21,7 +21,7 @@ $(VENV)/.done: pyproject.toml
 
 check: all
 	$(PY) -m pytest -q tests
-	scripts/signoff-all.sh signoff/primitives_sky130.toml signoff/dsm_sky130.toml signoff/dsm_sg13g2.toml
+	scripts/signoff-all.sh signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml signoff/dsm_sky130.toml signoff/dsm_sg13g2.toml
 
 # Regenerate the committed kit tables and the sizing report
 kitdata: $(VENV)/.done

@@ -152,3 +152,33 @@ Sizing
      - None
      - None, because the sizing writes 13 units on both kits from its own values. A netlist check of the zero from the drawn T network comes with the netlists.
      - ``tests/test_sizing.py`` (the zero within 3% of 12 kHz).
+
+Primitives
+----------
+
+Cases found while the primitives were signed off on both kits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The imbalance row of the diff pair read 1.4e-11 % with capacitance-only extraction, because a DC operating point cannot see capacitance, so the row could not fail.
+     - Major
+     - The medium pair is extracted with wire resistance (``parasitics = "rc"``), and the row's limit is 1.5 times the worst reading of the drawn pair: 0.4% on SKY130 and 0.2% on SG13G2.
+     - The fault ``diffpair_source_strap_cut`` of both primitives configurations (one source strip cut to a single contact), which the row catches at 2.45% on SKY130 and 0.46% on SG13G2 at ff_cold_rcmax.
+   * - In the ABBA row the source strip between the two inner fingers of one device carries twice the current of the end strips of the other. With li1 down to the rail, the SKY130 pair read 0.56% to 0.91% imbalance with wire resistance.
+     - Major
+     - Every source strip on SKY130 is strapped in met1 with mcons along its length. The pair now reads 0.09% to 0.25%. The SG13G2 strips are Metal1 already and read 0.04% to 0.13%.
+     - The diffpair_m_imbalance row of both primitives configurations.
+   * - The drain-current row allowed 20 to 2000 uA, wider than any design error.
+     - Minor
+     - The row is the square-law estimate from the kit table at each corner, 25% either side (39 to 245 uA on SKY130, 74 to 496 uA on SG13G2).
+     - ``tests/test_squarelaw.py``, which recomputes the row and compares the extracted bench at tt with the estimate, with the second gate 100 mV lower so that swapped halves fail.
+   * - signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring holds none.
+     - Minor
+     - Each ring size is signed off around the diff pair of the same size (``diffpair_s_ring``, ``diffpair_m_ring``, ``diffpair_l_ring``). The lone rings are still drawn for the layout check's tests.
+     - ``tests/test_primitives.py::test_guard_ring_is_one_closed_ring`` and the signoff runs of both primitives configurations.

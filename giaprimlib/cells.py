@@ -8,7 +8,7 @@ from giaprimlib.kits.base import rect
 from giaprimlib.layout.export import flatten
 from giaprimlib.primitives import diffpair, guardring
 
-# Sizes in nm; fingers are per device
+# Sizes in nm, the same on both kits; fingers are per device
 DIFFPAIR_SIZES = {
     "diffpair_s": {"kind": "n", "w": 1000, "l": 500, "fingers": 4},
     "diffpair_m": {"kind": "n", "w": 2000, "l": 1000, "fingers": 4},
@@ -39,7 +39,8 @@ def diffpair_in_ring(kit, name, size):
     height += -height % grid
 
     design = Design(name=name)
-    guardring.generate(kit, "p" if DIFFPAIR_SIZES[size]["kind"] == "n" else "n", width, height, design=design)
+    ring = "p" if DIFFPAIR_SIZES[size]["kind"] == "n" else "n"
+    guardring.generate(kit, ring, width, height, design=design)
     del design.elements["B"]
     design.pins.pop("B", None)
     elements = {key: item for key, item in pair.elements.items() if key not in pair.pins}
@@ -52,9 +53,9 @@ def diffpair_in_ring(kit, name, size):
     # Strap the body tap to the top of the ring
     body = pair.pins["B"].xy
     x0 = int(body[0][0]) + 200
-    design.append(rect("met1", x0, int(body[0][1]), x0 + 400, height + kit.tap_height() // 2))
-    design.append(rect("met1", int(body[1][0]) - 600, int(body[0][1]), int(body[1][0]) - 200,
-                       height + kit.tap_height() // 2))
+    top = height + kit.tap_height(ring) // 2
+    design.append(rect(kit.body_layer, x0, int(body[0][1]), x0 + 400, top))
+    design.append(rect(kit.body_layer, int(body[1][0]) - 600, int(body[0][1]), int(body[1][0]) - 200, top))
     return design
 
 
@@ -72,6 +73,13 @@ def catalogue(kit):
     for name, size in GUARDRING_SIZES.items():
         cells[name] = (lambda k, n=name, s=size: guardring.generate(k, name=n, **s),
                        lambda k: guardring.schematic(k))
-    cells["diffpair_m_ring"] = (lambda k: diffpair_in_ring(k, "diffpair_m_ring", "diffpair_m"),
-                                lambda k: diffpair_ring_schematic(k, "diffpair_m"))
+    for size in DIFFPAIR_SIZES:
+        name = f"{size}_ring"
+        cells[name] = (lambda k, n=name, s=size: diffpair_in_ring(k, n, s),
+                       lambda k, s=size: diffpair_ring_schematic(k, s))
     return cells
+
+
+def signed_off(kit):
+    """Cells in the signoff lists; a lone ring holds no device, so it is signed off around a pair."""
+    return [name for name in catalogue(kit) if not name.startswith("guardring")]

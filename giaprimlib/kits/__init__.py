@@ -4,7 +4,7 @@ import importlib
 
 from giaprimlib import DesignError
 
-KITS = ("sky130",)
+KITS = ("sky130", "sg13g2")
 
 
 def load_kit(name):

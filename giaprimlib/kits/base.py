@@ -1,7 +1,7 @@
 # Kit description shared by the technology packages
 
 import numpy as np
-from laygo2.object.grid import OneDimGrid, RoutingGrid
+from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.grid.core import CircularMapping, CircularMappingArray
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
@@ -27,6 +27,18 @@ class Kit:
     min_width = None
     min_length = None
     width_step = None
+    size_unit = ""
+
+    # Layer roles: the strip metal over contacts, the rail metal, the tap metal and the well
+    strip_layer = None
+    rail_layer = None
+    body_layer = None
+    well_layer = None
+    well_margin = None
+    rail_pitch = None
+    cut = None
+    metals = ()
+    ring_layers = ()
 
     def layer(self, name, purpose="drawing"):
         try:
@@ -46,6 +58,11 @@ class Kit:
             raise DesignError(f"finger width and length must be multiples of {self.width_step} nm on {self.name}")
         if nf < 1:
             raise DesignError(f"finger count must be at least 1, got {nf}")
+
+    def placement_grid(self):
+        """Instances are placed on the manufacturing grid."""
+        grid = OneDimGrid(name="mfg", scope=[0, self.mfg_grid], elements=np.array([0]))
+        return PlacementGrid(name="placement", vgrid=grid, hgrid=grid)
 
     def template(self, name, bbox, generate):
         """Wrap a drawing function as a laygo2 template."""

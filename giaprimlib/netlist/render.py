@@ -9,4 +9,4 @@ ENVIRONMENT = Environment(loader=PackageLoader("giaprimlib", "netlist/templates"
 def render(name, kit, circuit, template="primitive.spice.j2"):
     values = {"devices": [], "children": [], "model": "", "w": 0, "l": 0}
     values.update(circuit)
-    return ENVIRONMENT.get_template(template).render(name=name, kit=kit.name, **values)
+    return ENVIRONMENT.get_template(template).render(name=name, kit=kit.name, unit=kit.size_unit, **values)

@@ -25,22 +25,23 @@ def finger_plan(fingers):
 
 def generate(kit, kind="n", w=2000, l=1000, fingers=4, name="diffpair"):
     gates, strips = finger_plan(fingers)
-    nets = {"A": ("D1", "G1"), "B": ("D2", "G2")}
     design = Design(name=name)
     mos = kit.mos_template().generate(name="row", params={"type": kind, "w": w, "l": l, "nf": len(gates)})
     design.append(mos)
     geo = kit.mos_geometry(kind, w, l, len(gates))
-    pitch = kit.met1_pitch
+    pitch = kit.rail_pitch
 
     # Track positions
     middle = w // 2
     pad = (geo["pad"][0] + geo["pad"][1]) // 2
-    low = geo["strip_li"][0] - pitch
+    low = geo["strip_span"][0] - pitch
     rails = {"S": low, "DA": low - pitch, "DB": low - 2 * pitch}
     high = geo["pad"][1] + pitch
     rails.update({"GA": high, "GB": high + pitch})
-    tap_bottom = high + 2 * pitch + pitch // 2 - kit.tap_height() // 2
-    tap_middle = tap_bottom + kit.tap_height() // 2
+    body = "p" if kind == "n" else "n"
+    tap_height = kit.tap_height(body)
+    tap_bottom = high + 2 * pitch + pitch // 2 - tap_height // 2
+    tap_middle = tap_bottom + tap_height // 2
     xs = sorted(geo["strips"] + geo["gates"])
     ys = sorted({middle, pad, tap_middle, *rails.values()})
     grid = kit.lower_grid("diffpair", xs, ys)
@@ -51,11 +52,14 @@ def generate(kit, kind="n", w=2000, l=1000, fingers=4, name="diffpair"):
         design.route(grid=grid, mn=[[column[x], row[start]], [column[x], row[rails[rail]]]])
         design.via(grid=grid, mn=[column[x], row[rails[rail]]])
 
-    # Sources and drains down to their rails
+    # Sources and drains down to their rails, sources strapped in rail metal
     used = {}
     for x, net in zip(geo["strips"], strips):
         connect(x, middle, net)
         used.setdefault(net, []).append(x)
+        if net == "S":
+            for shape in kit.strap(x, rails["S"], geo["strip_span"][1]):
+                design.append(shape)
 
     # Gates up to their rails, dummies up to the tap
     for x, net in zip(geo["gates"], gates):
@@ -71,17 +75,15 @@ def generate(kit, kind="n", w=2000, l=1000, fingers=4, name="diffpair"):
         wire = design.route(grid=grid, mn=[[column[min(xs_used)], row[rails[rail]]],
                                           [column[max(xs_used)], row[rails[rail]]]])
         xy = wire.xy + np.array([[-wire.hextension, -wire.vextension], [wire.hextension, wire.vextension]])
-        design.append(Pin(xy=xy, layer=["met1", "pin"], netname=port[rail], name=port[rail]))
+        design.append(Pin(xy=xy, layer=[kit.rail_layer, "pin"], netname=port[rail], name=port[rail]))
 
     # Body tap along the top
-    tap = kit.tap_template().generate(name="tap", params={"type": "p" if kind == "n" else "n", "length": geo["length"]})
-    tap.xy = np.array([0, tap_bottom])
-    design.append(tap)
-    body = tap.pins["B"].xy
-    design.append(Pin(xy=body, layer=["met1", "pin"], netname="B", name="B"))
+    tap = kit.tap_template().generate(name="tap", params={"type": body, "length": geo["length"]})
+    design.place(inst=tap, grid=kit.placement_grid(), mn=[0, tap_bottom // kit.mfg_grid])
+    design.append(Pin(xy=tap.pins["B"].xy, layer=[kit.body_layer, "pin"], netname="B", name="B"))
     if kind == "p":
-        well = 180
-        design.append(rect("nwell", -well, -well, geo["length"] + well, tap_bottom + kit.tap_height() + well))
+        well = kit.well_margin
+        design.append(rect(kit.well_layer, -well, -well, geo["length"] + well, tap_bottom + tap_height + well))
     return design
 
 

@@ -21,11 +21,11 @@ def generate(kit, kind="p", width=10000, height=10000, name="guardring", design=
         raise DesignError(f"ring type must be 'p' (substrate) or 'n' (well), got {kind!r}")
     design = design if design is not None else Design(name=name)
     tap = kit.tap_template()
-    side = kit.tap_height()
+    side = kit.tap_height(kind)
     outer_width, outer_height = width + 2 * side, height + 2 * side
 
     # Horizontal sides run the full width, vertical sides keep their contacts clear of the corners
-    corner_margin = side + kit.mcon + 2 * kit.mfg_grid * 10
+    corner_margin = side + kit.cut + 2 * kit.mfg_grid * 10
     sides = [
         ("bottom", "x", outer_width, None, (-side, -side)),
         ("top", "x", outer_width, None, (-side, height)),
@@ -40,10 +40,10 @@ def generate(kit, kind="p", width=10000, height=10000, name="guardring", design=
         instance.xy = np.array(origin)
         design.append(instance)
     if kind == "n":
-        well = 180
-        design.append(rect("nwell", -side - well, -side - well, width + side + well, height + side + well))
+        well = kit.well_margin
+        design.append(rect(kit.well_layer, -side - well, -side - well, width + side + well, height + side + well))
     bottom = design.elements["ring_bottom"].pins["B"].xy
-    design.append(Pin(xy=bottom, layer=["met1", "pin"], netname="B", name="B"))
+    design.append(Pin(xy=bottom, layer=[kit.body_layer, "pin"], netname="B", name="B"))
     return design
 
 

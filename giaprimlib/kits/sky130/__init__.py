@@ -10,6 +10,7 @@ from giaprimlib.kits.sky130.rules import rule
 
 class Sky130(Kit):
     name = "sky130"
+    pdk = "sky130"
     mfg_grid = 5
     min_width = 420
     min_length = 150
@@ -49,10 +50,20 @@ class Sky130(Kit):
     met1_pitch = 400
     met2_width = 200
 
+    strip_layer = "li1"
+    rail_layer = "met1"
+    body_layer = "met1"
+    well_layer = "nwell"
+    well_margin = 180
+    rail_pitch = met1_pitch
+    metals = ("li1", "met1", "met2", "met3")
+    ring_layers = ("tap", "li1", "met1")
+
     def __init__(self):
         self.licon = rule("licon.size")
         self.mcon = rule("mcon.size")
         self.via_cut = rule("via.size")
+        self.cut = self.mcon
 
     # MOS row geometry
 
@@ -84,7 +95,7 @@ class Sky130(Kit):
         return {
             "pitch": pitch, "length": length, "strips": strips, "gates": gates, "end": end,
             "contacts": contacts, "head": head,
-            "strip_li": (contacts[0] - rule("li.5"), contacts[-1] + self.licon + rule("li.5")),
+            "strip_span": (contacts[0] - rule("li.5"), contacts[-1] + self.licon + rule("li.5")),
             "head_licon": head_bottom,
             "pad": (head_bottom - rule("li.5") - self.mfg_grid, head_bottom + self.licon + rule("li.5") + self.mfg_grid),
             "poly": (-rule("poly.8"), head_bottom + self.licon + rule("licon.8a")),
@@ -109,7 +120,7 @@ class Sky130(Kit):
             for index, x in enumerate(geo["strips"]):
                 for number, y in enumerate(geo["contacts"]):
                     elements[f"licon_s{index}_{number}"] = rect("licon", x - half, y, x + half, y + self.licon)
-                strip = rect("li1", x - half, geo["strip_li"][0], x + half, geo["strip_li"][1])
+                strip = rect("li1", x - half, geo["strip_span"][0], x + half, geo["strip_span"][1])
                 elements[f"li_s{index}"] = strip
                 pins[f"S{index}"] = Pin(xy=strip.xy.copy(), layer=["li1", "drawing"], netname=f"S{index}")
 
@@ -138,7 +149,7 @@ class Sky130(Kit):
 
     # Tap strip
 
-    def tap_height(self):
+    def tap_height(self, kind="p"):
         return self.licon + 2 * 85
 
     def tap_template(self):
@@ -152,7 +163,7 @@ class Sky130(Kit):
         def draw(params):
             kind, axis = params["type"], params.get("axis", "x")
             length, margin = geometry(params)
-            height = self.tap_height()
+            height = self.tap_height(kind)
             elements = {}
 
             def place(key, layer, a0, b0, a1, b1):
@@ -191,9 +202,10 @@ class Sky130(Kit):
 
         def bbox(params):
             length, _ = geometry(params)
+            height = self.tap_height(params["type"])
             if params.get("axis", "x") == "x":
-                return np.array([[0, 0], [length, self.tap_height()]])
-            return np.array([[0, 0], [self.tap_height(), length]])
+                return np.array([[0, 0], [length, height]])
+            return np.array([[0, 0], [height, length]])
 
         return self.template("tap", bbox, draw)
 
@@ -219,6 +231,18 @@ class Sky130(Kit):
             return elements, {}, np.array([[-half, -half], [half, half]])
 
         return self.template(f"via_{lower}", lambda params: np.array([[-half, -half], [half, half]]), draw)
+
+    def strap(self, x, rail, top):
+        """met1 over a li1 strip from its rail via at y = rail up to top, with mcons along it."""
+        half = self.mcon // 2
+        step = self.mcon + rule("ct.2")
+        start = rail + half + rule("ct.2")
+        count = max(0, (top - start - self.mcon) // step + 1)
+        shapes = [rect("mcon", x - half, start + index * step, x + half, start + index * step + self.mcon)
+                  for index in range(count)]
+        end = max(start + (count - 1) * step + self.mcon + rule("m1.5"), rail + half + rule("m1.5"))
+        shapes.append(rect("met1", x - half - rule("m1.4"), rail - half - rule("m1.5"), x + half + rule("m1.4"), end))
+        return shapes
 
     def lower_grid(self, name, xs, ys):
         """li1 vertical and met1 horizontal tracks, joined by mcon."""

@@ -1,0 +1,30 @@
+Runs at the crossings
+=====================
+
+Each block's shortest bench is run once, outside CI, at every crossing of the specification's ranges: the three process corners of the configuration, each at both supply limits and at -40 C and 85 C. The runs use the extracted netlists that ``make check`` signs off, and the command is given with each table so that you can repeat it.
+
+Diff pair
+---------
+
+``signoff sim signoff/primitives_sky130.toml diffpair_id --at vdd=1.62,1.98 --at temp=-40,85`` and the same on ``primitives_sg13g2.toml`` with ``--at vdd=1.08,1.32``, run at the commit that added the SG13G2 primitives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - diffpair_m_current (uA)
+     - Row
+     - diffpair_m_imbalance (%)
+     - Row
+   * - SKY130
+     - 35.0 to 195.8
+     - 39 to 245, missed at ss, -40 C, 1.62 V
+     - 0.094 to 0.251
+     - at most 0.4, met
+   * - SG13G2
+     - 85.4 to 362.7
+     - 74 to 496, met
+     - 0.041 to 0.129
+     - at most 0.2, met
+
+The SKY130 current row is set from the square-law estimate at the three corners of the configuration, where ss is hot. At ss with -40 C and 1.62 V the threshold is higher and the gate sits at 0.81 V, so the current falls to 35.0 uA. The kit tables hold no sweep at that crossing, so the row is not widened. The case is listed in ``signoff/pending`` under ``crossings:sky130``.

@@ -1,0 +1,250 @@
+# SG13G2 technology package
+
+import numpy as np
+from laygo2.object.physical import Pin
+
+from giaprimlib import DesignError
+from giaprimlib.kits.base import Kit, rect, snap_up
+from giaprimlib.kits.sg13g2.rules import rule
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+
+
+class Sg13g2(Kit):
+    name = "sg13g2"
+    pdk = "ihp-sg13g2"
+    devices = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+    size_unit = "u"
+
+    layers = {
+        ("Activ", "drawing"): (1, 0),
+        ("GatPoly", "drawing"): (5, 0),
+        ("Cont", "drawing"): (6, 0),
+        ("nSD", "drawing"): (7, 0),
+        ("pSD", "drawing"): (14, 0),
+        ("NWell", "drawing"): (31, 0),
+        ("Metal1", "drawing"): (8, 0),
+        ("Metal1", "pin"): (8, 2),
+        ("Metal1", "label"): (8, 25),
+        ("Via1", "drawing"): (19, 0),
+        ("Metal2", "drawing"): (10, 0),
+        ("Metal2", "pin"): (10, 2),
+        ("Metal2", "label"): (10, 25),
+        ("Via2", "drawing"): (29, 0),
+        ("Metal3", "drawing"): (30, 0),
+        ("Metal3", "pin"): (30, 2),
+        ("Metal3", "label"): (30, 25),
+        ("Via3", "drawing"): (49, 0),
+        ("Metal4", "drawing"): (50, 0),
+        ("Metal4", "pin"): (50, 2),
+        ("Metal4", "label"): (50, 25),
+        ("boundary", "drawing"): (189, 0),
+    }
+
+    strip_layer = "Metal1"
+    rail_layer = "Metal2"
+    body_layer = "Metal1"
+    well_layer = "NWell"
+    metals = METALS
+    ring_layers = ("Activ", "Metal1")
+
+    def __init__(self):
+        self.mfg_grid = round(rule("grid"))
+        self.min_length = rule("Gat.a")
+        self.width_step = 10
+        self.contact = rule("Cnt.a")
+        self.cut = self.contact
+        # One contact column across the finger sets the template's narrowest finger
+        self.min_width = self.contact + 2 * rule("Cnt.c")
+        self.well_margin = rule("NW.c")
+        self.widths = {"Metal1": rule("M1.a"), "Metal2": rule("Mn.a"), "Metal3": rule("Mn.a"), "Metal4": rule("Mn.a")}
+        self.rail_pitch = snap_up(rule("Mn.a") + rule("Mn.b"), 10)
+
+    # MOS row geometry
+
+    def mos_geometry(self, kind, w, l, nf):
+        if kind not in ("n", "p"):
+            raise DesignError(f"device type must be 'n' or 'p', got {kind!r}")
+        self.check_size(w, l, nf)
+        cont = self.contact
+        gap = cont + 2 * rule("Cnt.f")
+        head = max(l, cont + 2 * rule("Cnt.d"))
+
+        # Keep a gate pad clear of the strip metal beside it, corner to corner
+        pitch = snap_up(max(l + gap, head + rule("Gat.b"), 2 * (cont + rule("M1.b"))), 2 * self.width_step)
+        first = cont // 2 + rule("Cnt.c")
+        end = first + (pitch - l) // 2
+        length = 2 * end + nf * l + (nf - 1) * (pitch - l)
+        strips = [first + index * pitch for index in range(nf + 1)]
+        gates = [end + index * pitch + l // 2 for index in range(nf)]
+
+        # Contact column inside each strip
+        edge = rule("Cnt.c")
+        step = cont + rule("Cnt.b")
+        count = max(1, (w - 2 * edge + rule("Cnt.b")) // step)
+        span = count * step - rule("Cnt.b")
+        bottom = (w - span) // 2
+        bottom -= bottom % self.mfg_grid
+        contacts = [bottom + index * step for index in range(count)]
+
+        cap = rule("M1.c1")
+        head_bottom = w + rule("Cnt.e")
+        return {
+            "pitch": pitch, "length": length, "strips": strips, "gates": gates, "end": end,
+            "contacts": contacts, "head": head,
+            "strip_span": (contacts[0] - cap, contacts[-1] + cont + cap),
+            "head_contact": head_bottom,
+            "pad": (head_bottom - cap, head_bottom + cont + cap),
+            "poly": (-rule("Gat.c"), head_bottom + cont + rule("Cnt.d")),
+        }
+
+    def mos_template(self):
+        def draw(params):
+            kind, w, l, nf = params["type"], params["w"], params["l"], params["nf"]
+            geo = self.mos_geometry(kind, w, l, nf)
+            half = self.contact // 2
+            elements = {}
+            pins = {}
+            elements["diff"] = rect("Activ", 0, 0, geo["length"], w)
+            if kind == "p":
+                implant = rule("pSD.i")
+                elements["implant"] = rect("pSD", -implant, -implant, geo["length"] + implant, w + implant)
+                well = self.well_margin
+                elements["nwell"] = rect("NWell", -well, -well, geo["length"] + well, w + well)
+
+            # Source and drain strips
+            for index, x in enumerate(geo["strips"]):
+                for number, y in enumerate(geo["contacts"]):
+                    elements[f"cont_s{index}_{number}"] = rect("Cont", x - half, y, x + half, y + self.contact)
+                strip = rect("Metal1", x - half, geo["strip_span"][0], x + half, geo["strip_span"][1])
+                elements[f"m1_s{index}"] = strip
+                pins[f"S{index}"] = Pin(xy=strip.xy.copy(), layer=["Metal1", "drawing"], netname=f"S{index}")
+
+            # Gates with their contact heads
+            poly_bottom, poly_top = geo["poly"]
+            head_half = geo["head"] // 2
+            for index, x in enumerate(geo["gates"]):
+                elements[f"poly_{index}"] = rect("GatPoly", x - l // 2, poly_bottom, x + l // 2, poly_top)
+                elements[f"head_{index}"] = rect("GatPoly", x - head_half, geo["head_contact"] - rule("Cnt.d"),
+                                                 x + head_half, poly_top)
+                elements[f"cont_g{index}"] = rect("Cont", x - half, geo["head_contact"], x + half,
+                                                  geo["head_contact"] + self.contact)
+                pad = rect("Metal1", x - half, geo["pad"][0], x + half, geo["pad"][1])
+                elements[f"m1_g{index}"] = pad
+                pins[f"G{index}"] = Pin(xy=pad.xy.copy(), layer=["Metal1", "drawing"], netname=f"G{index}")
+            return elements, pins, self.mos_bbox(params)
+
+        return self.template("mos", self.mos_bbox, draw)
+
+    def mos_bbox(self, params):
+        geo = self.mos_geometry(params["type"], params["w"], params["l"], params["nf"])
+        return np.array([[0, geo["poly"][0]], [geo["length"], geo["poly"][1]]])
+
+    # Tap strip
+
+    def tap_height(self, kind="p"):
+        # An n-well tap narrower than NBL.a is refused by the kit's deck
+        if kind == "n":
+            return rule("NBL.a")
+        return self.contact + 2 * rule("Cnt.c")
+
+    def tap_template(self):
+        """A strip of substrate ('p') or n-well ('n') tap along x or y, contacted to Metal1."""
+        def geometry(params):
+            length, margin = params["length"], params.get("margin", rule("Cnt.c"))
+            if length < 2 * margin + self.contact:
+                raise DesignError(f"tap strip of {length} nm is too short for one contact")
+            return length, margin
+
+        def draw(params):
+            kind, axis = params["type"], params.get("axis", "x")
+            length, margin = geometry(params)
+            height = self.tap_height(kind)
+            elements = {}
+
+            def place(key, layer, a0, b0, a1, b1):
+                if axis == "x":
+                    elements[key] = rect(layer, a0, b0, a1, b1)
+                else:
+                    elements[key] = rect(layer, b0, a0, b1, a1)
+                return elements[key]
+
+            place("tap", "Activ", 0, 0, length, height)
+            if kind == "p":
+                implant = rule("pSD.c1")
+                place("implant", "pSD", -implant, -implant, length + implant, height + implant)
+            else:
+                well = rule("NW.e")
+                place("nwell", "NWell", -well, -well, length + well, height + well)
+            half = self.contact // 2
+            middle = height // 2
+            step = self.contact + rule("Cnt.b")
+            count = (length - 2 * margin + rule("Cnt.b")) // step
+            start = (length - (count * step - rule("Cnt.b"))) // 2
+            start -= start % self.mfg_grid
+            for index in range(count):
+                a = start + index * step
+                place(f"cont_{index}", "Cont", a, middle - half, a + self.contact, middle + half)
+            cover = rule("Cnt.c")
+            metal = place("Metal1", "Metal1", 0, middle - half - cover, length, middle + half + cover)
+            pins = {"B": Pin(xy=metal.xy.copy(), layer=["Metal1", "drawing"], netname="B")}
+            return elements, pins, bbox(params)
+
+        def bbox(params):
+            length, _ = geometry(params)
+            height = self.tap_height(params["type"])
+            if params.get("axis", "x") == "x":
+                return np.array([[0, 0], [length, height]])
+            return np.array([[0, 0], [height, length]])
+
+        return self.template("tap", bbox, draw)
+
+    # Vias, centred on the grid point
+
+    def via_template(self, lower):
+        """The via from a metal to the next, with each metal's end cap along its own track direction."""
+        if lower not in CUTS:
+            raise DesignError(f"no via above {lower} on sg13g2")
+        upper = METALS[METALS.index(lower) + 1]
+        cut = CUTS[lower]
+        size = rule("V1.a") if cut == "Via1" else rule("Vn.a")
+        enclose = {"Metal1": (rule("V1.c"), rule("V1.c1"))}
+        below = enclose.get(lower, (rule("Vn.c"), rule("Vn.c1")))
+        above = (rule("Vn.c"), rule("Vn.c1"))
+        half = size // 2
+
+        def pad(layer, side, cap):
+            # Metal1 and Metal3 run vertically, Metal2 and Metal4 horizontally
+            if METALS.index(layer) % 2 == 0:
+                return rect(layer, -half - side, -half - cap, half + side, half + cap)
+            return rect(layer, -half - cap, -half - side, half + cap, half + side)
+
+        def draw(params):
+            elements = {"cut": rect(cut, -half, -half, half, half),
+                        "lower": pad(lower, *below), "upper": pad(upper, *above)}
+            return elements, {}, np.array([[-half, -half], [half, half]])
+
+        return self.template(f"via_{lower}", lambda params: np.array([[-half, -half], [half, half]]), draw)
+
+    def strap(self, x, rail, top):
+        """The strips are Metal1 already, so a strip needs no strap."""
+        return []
+
+    def metal_grid(self, name, lower, xs, ys):
+        """Tracks of a metal and the one above it, joined by their via; odd metals run vertically."""
+        if lower not in CUTS:
+            raise DesignError(f"no routing grid above {lower} on sg13g2")
+        upper = METALS[METALS.index(lower) + 1]
+        via = self.via_template(lower)
+        cap = (rule("V1.a") if lower == "Metal1" else rule("Vn.a")) // 2 + rule("Vn.c1")
+        first, second = (lower, self.widths[lower], cap), (upper, self.widths[upper], cap)
+        vertical, horizontal = (first, second) if METALS.index(lower) % 2 == 0 else (second, first)
+        return self.routing_grid(name, xs, ys, vertical, horizontal, via)
+
+    def lower_grid(self, name, xs, ys):
+        """Metal1 vertical and Metal2 horizontal tracks, joined by Via1."""
+        return self.metal_grid(name, "Metal1", xs, ys)
+
+
+KIT = Sg13g2()

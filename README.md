@@ -21,12 +21,34 @@ Two commands do all the set-up.
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv/`, installs the package, builds every layout and netlist from source (today the SKY130 primitives) into `build/KIT/gds/`, `build/KIT/netlist/` and `build/KIT/report/layout.md`, and sizes the modulator on both kits into `build/KIT/sizing.json` |
+| `make` | creates `.venv/`, installs the package, builds every layout and netlist of both kits from source (today the diff pair and guard ring primitives) into `build/KIT/gds/`, `build/KIT/netlist/` and `build/KIT/report/layout.md`, and sizes the modulator on both kits into `build/KIT/sizing.json` |
 | `make check` | runs `make`, then pytest, then `signoff run` on every configuration under `signoff/`, and prints `signoff/pending` |
 
 Each signoff log is kept in `build/signoff-NAME.txt`. The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` accepts it so that work in progress can land. Any other verdict, or a non-zero exit, makes `make check` fail after every configuration has been run.
 
 `make clean` removes `build/`.
+
+## Primitives and what is signed off
+
+The diff pair and guard ring generators are written once against laygo2 and drawn on both kits from each kit's own rules. The sizes are the same on both kits.
+
+| cell | what it holds | signed off |
+|---|---|---|
+| `diffpair_s`, `diffpair_m`, `diffpair_l` | NMOS pair, ABBA, W 1, 2 and 4 um per finger, L 0.5, 1 and 1 um, 4, 4 and 8 fingers per device, one dummy at each row end, body tap along the top | yes |
+| `diffpair_s_ring`, `diffpair_m_ring`, `diffpair_l_ring` | the pair of the same size inside a substrate guard ring, the pair's body strapped to the ring | yes |
+| `guardring_s`, `guardring_m`, `guardring_l` | a lone ring around 5 by 5, 15 by 8 and 30 by 15 um | no |
+
+signoff's LVS refuses a cell whose schematic holds no device, and a lone ring holds none. Each ring size is therefore signed off around the pair of the same size. The lone rings are still built, because the ring tests in `tests/test_primitives.py` use them.
+
+`signoff/primitives_sky130.toml` and `signoff/primitives_sg13g2.toml` hold these rows:
+
+| row | limit | where it comes from |
+|---|---|---|
+| `diffpair_m_current` | 39 to 245 uA (SKY130), 74 to 496 uA (SG13G2) | the square-law estimate of each corner from the kit table (`giaprimlib/sizing/squarelaw.py`), 25% either side |
+| `diffpair_m_imbalance` | 0.4% (SKY130), 0.2% (SG13G2) | 1.5 times the worst reading of the drawn pair, extracted with wire resistance |
+| `CELL_area` | drawn area plus 10% | the drawing |
+
+The fault `diffpair_source_strap_cut` cuts one source strip of the pair to a single contact in a copy, and the imbalance row must fail on it.
 
 ## Sizing and the behavioural model
 
