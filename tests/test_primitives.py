@@ -219,8 +219,8 @@ def test_source_strap_fault_leaves_one_contact(tmp_path, kit_name):
     script = ("import sys; from giaprimlib.kits import load_kit; from giaprimlib.primitives import diffpair; "
               "from giaprimlib.cells import DIFFPAIR_SIZES; "
               f"row = diffpair.generate(load_kit('{kit_name}'), **DIFFPAIR_SIZES['diffpair_m']).elements['row']; "
-              "print(sum(key.startswith(('licon_s5_', 'cont_s5_')) for key in row.native_elements), "
-              "sum(key.startswith(('licon_s1_', 'cont_s1_')) for key in row.native_elements))")
+              "print(sum(key.startswith('contact_s5_') for key in row.native_elements), "
+              "sum(key.startswith('contact_s1_') for key in row.native_elements))")
     result = subprocess.run([sys.executable, "-c", script],
                             cwd=copy, capture_output=True, text=True, check=True)
     cut, whole = (int(value) for value in result.stdout.split())

@@ -37,6 +37,9 @@ class Kit:
     well_margin = None
     rail_pitch = None
     cut = None
+    contact = None
+    tap_margin = None
+    mos_layers = {}
     metals = ()
     ring_layers = ()
 
@@ -63,6 +66,84 @@ class Kit:
         """Instances are placed on the manufacturing grid."""
         grid = OneDimGrid(name="mfg", scope=[0, self.mfg_grid], elements=np.array([0]))
         return PlacementGrid(name="placement", vgrid=grid, hgrid=grid)
+
+    def contact_row(self, length, margin, size, space):
+        """Starts of a centred row of cuts along a strip of the given length."""
+        step = size + space
+        count = (length - 2 * margin + space) // step
+        start = (length - (count * step - space)) // 2
+        start -= start % self.mfg_grid
+        return [start + index * step for index in range(count)]
+
+    # MOS row
+
+    def mos_template(self):
+        """A row of nf fingers: diffusion, contacted strips in the strip metal and gates with contact heads."""
+        def draw(params):
+            kind, w, l, nf = params["type"], params["w"], params["l"], params["nf"]
+            geo = self.mos_geometry(kind, w, l, nf)
+            names = self.mos_layers
+            half = self.contact // 2
+            elements = {"diff": rect(names["diff"], 0, 0, geo["length"], w)}
+            elements.update(self.mos_extras(kind, w, geo))
+            pins = {}
+
+            # Source and drain strips
+            for index, x in enumerate(geo["strips"]):
+                for number, y in enumerate(geo["contacts"]):
+                    elements[f"contact_s{index}_{number}"] = rect(names["contact"], x - half, y, x + half,
+                                                                  y + self.contact)
+                strip = rect(self.strip_layer, x - half, geo["strip_span"][0], x + half, geo["strip_span"][1])
+                elements[f"strip_{index}"] = strip
+                pins[f"S{index}"] = Pin(xy=strip.xy.copy(), layer=[self.strip_layer, "drawing"], netname=f"S{index}")
+
+            # Gates with their contact heads
+            poly_bottom, poly_top = geo["poly"]
+            head_half = geo["head"] // 2
+            for index, x in enumerate(geo["gates"]):
+                elements[f"poly_{index}"] = rect(names["poly"], x - l // 2, poly_bottom, x + l // 2, poly_top)
+                elements[f"head_{index}"] = rect(names["poly"], x - head_half, geo["head_poly"], x + head_half, poly_top)
+                elements[f"contact_g{index}"] = rect(names["contact"], x - half, geo["head_contact"], x + half,
+                                                     geo["head_contact"] + self.contact)
+                pad = rect(self.strip_layer, x - half, geo["pad"][0], x + half, geo["pad"][1])
+                elements[f"pad_{index}"] = pad
+                pins[f"G{index}"] = Pin(xy=pad.xy.copy(), layer=[self.strip_layer, "drawing"], netname=f"G{index}")
+            return elements, pins, self.mos_bbox(params)
+
+        return self.template("mos", self.mos_bbox, draw)
+
+    def mos_bbox(self, params):
+        geo = self.mos_geometry(params["type"], params["w"], params["l"], params["nf"])
+        return np.array([[0, geo["poly"][0]], [geo["length"], geo["poly"][1]]])
+
+    # Tap strip
+
+    def tap_template(self):
+        """A strip of substrate ('p') or n-well ('n') tap along x or y, contacted up to the body metal."""
+        def geometry(params):
+            length, margin = params["length"], params.get("margin", self.tap_margin)
+            if length < 2 * margin + self.contact:
+                raise DesignError(f"tap strip of {length} nm is too short for one contact")
+            return length, margin
+
+        def draw(params):
+            kind, axis = params["type"], params.get("axis", "x")
+            length, margin = geometry(params)
+            elements = {}
+            for key, layer, a0, b0, a1, b1 in self.tap_shapes(kind, length, margin, self.tap_height(kind)):
+                elements[key] = rect(layer, a0, b0, a1, b1) if axis == "x" else rect(layer, b0, a0, b1, a1)
+            metal = elements["metal"]
+            pins = {"B": Pin(xy=metal.xy.copy(), layer=[self.body_layer, "drawing"], netname="B")}
+            return elements, pins, bbox(params)
+
+        def bbox(params):
+            length, _ = geometry(params)
+            height = self.tap_height(params["type"])
+            if params.get("axis", "x") == "x":
+                return np.array([[0, 0], [length, height]])
+            return np.array([[0, 0], [height, length]])
+
+        return self.template("tap", bbox, draw)
 
     def template(self, name, bbox, generate):
         """Wrap a drawing function as a laygo2 template."""

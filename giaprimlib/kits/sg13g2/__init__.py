@@ -1,7 +1,6 @@
 # SG13G2 technology package
 
 import numpy as np
-from laygo2.object.physical import Pin
 
 from giaprimlib import DesignError
 from giaprimlib.kits.base import Kit, rect, snap_up
@@ -47,6 +46,7 @@ class Sg13g2(Kit):
     body_layer = "Metal1"
     well_layer = "NWell"
     metals = METALS
+    mos_layers = {"diff": "Activ", "poly": "GatPoly", "contact": "Cont"}
     ring_layers = ("Activ", "Metal1")
 
     def __init__(self):
@@ -55,6 +55,7 @@ class Sg13g2(Kit):
         self.width_step = 10
         self.contact = rule("Cnt.a")
         self.cut = self.contact
+        self.tap_margin = rule("Cnt.c")
         # One contact column across the finger sets the template's narrowest finger
         self.min_width = self.contact + 2 * rule("Cnt.c")
         self.well_margin = rule("NW.c")
@@ -95,51 +96,17 @@ class Sg13g2(Kit):
             "contacts": contacts, "head": head,
             "strip_span": (contacts[0] - cap, contacts[-1] + cont + cap),
             "head_contact": head_bottom,
+            "head_poly": head_bottom - rule("Cnt.d"),
             "pad": (head_bottom - cap, head_bottom + cont + cap),
             "poly": (-rule("Gat.c"), head_bottom + cont + rule("Cnt.d")),
         }
 
-    def mos_template(self):
-        def draw(params):
-            kind, w, l, nf = params["type"], params["w"], params["l"], params["nf"]
-            geo = self.mos_geometry(kind, w, l, nf)
-            half = self.contact // 2
-            elements = {}
-            pins = {}
-            elements["diff"] = rect("Activ", 0, 0, geo["length"], w)
-            if kind == "p":
-                implant = rule("pSD.i")
-                elements["implant"] = rect("pSD", -implant, -implant, geo["length"] + implant, w + implant)
-                well = self.well_margin
-                elements["nwell"] = rect("NWell", -well, -well, geo["length"] + well, w + well)
-
-            # Source and drain strips
-            for index, x in enumerate(geo["strips"]):
-                for number, y in enumerate(geo["contacts"]):
-                    elements[f"cont_s{index}_{number}"] = rect("Cont", x - half, y, x + half, y + self.contact)
-                strip = rect("Metal1", x - half, geo["strip_span"][0], x + half, geo["strip_span"][1])
-                elements[f"m1_s{index}"] = strip
-                pins[f"S{index}"] = Pin(xy=strip.xy.copy(), layer=["Metal1", "drawing"], netname=f"S{index}")
-
-            # Gates with their contact heads
-            poly_bottom, poly_top = geo["poly"]
-            head_half = geo["head"] // 2
-            for index, x in enumerate(geo["gates"]):
-                elements[f"poly_{index}"] = rect("GatPoly", x - l // 2, poly_bottom, x + l // 2, poly_top)
-                elements[f"head_{index}"] = rect("GatPoly", x - head_half, geo["head_contact"] - rule("Cnt.d"),
-                                                 x + head_half, poly_top)
-                elements[f"cont_g{index}"] = rect("Cont", x - half, geo["head_contact"], x + half,
-                                                  geo["head_contact"] + self.contact)
-                pad = rect("Metal1", x - half, geo["pad"][0], x + half, geo["pad"][1])
-                elements[f"m1_g{index}"] = pad
-                pins[f"G{index}"] = Pin(xy=pad.xy.copy(), layer=["Metal1", "drawing"], netname=f"G{index}")
-            return elements, pins, self.mos_bbox(params)
-
-        return self.template("mos", self.mos_bbox, draw)
-
-    def mos_bbox(self, params):
-        geo = self.mos_geometry(params["type"], params["w"], params["l"], params["nf"])
-        return np.array([[0, geo["poly"][0]], [geo["length"], geo["poly"][1]]])
+    def mos_extras(self, kind, w, geo):
+        if kind == "n":
+            return {}
+        implant, well, length = rule("pSD.i"), self.well_margin, geo["length"]
+        return {"implant": rect("pSD", -implant, -implant, length + implant, w + implant),
+                "nwell": rect("NWell", -well, -well, length + well, w + well)}
 
     # Tap strip
 
@@ -149,56 +116,22 @@ class Sg13g2(Kit):
             return rule("NBL.a")
         return self.contact + 2 * rule("Cnt.c")
 
-    def tap_template(self):
-        """A strip of substrate ('p') or n-well ('n') tap along x or y, contacted to Metal1."""
-        def geometry(params):
-            length, margin = params["length"], params.get("margin", rule("Cnt.c"))
-            if length < 2 * margin + self.contact:
-                raise DesignError(f"tap strip of {length} nm is too short for one contact")
-            return length, margin
-
-        def draw(params):
-            kind, axis = params["type"], params.get("axis", "x")
-            length, margin = geometry(params)
-            height = self.tap_height(kind)
-            elements = {}
-
-            def place(key, layer, a0, b0, a1, b1):
-                if axis == "x":
-                    elements[key] = rect(layer, a0, b0, a1, b1)
-                else:
-                    elements[key] = rect(layer, b0, a0, b1, a1)
-                return elements[key]
-
-            place("tap", "Activ", 0, 0, length, height)
-            if kind == "p":
-                implant = rule("pSD.c1")
-                place("implant", "pSD", -implant, -implant, length + implant, height + implant)
-            else:
-                well = rule("NW.e")
-                place("nwell", "NWell", -well, -well, length + well, height + well)
-            half = self.contact // 2
-            middle = height // 2
-            step = self.contact + rule("Cnt.b")
-            count = (length - 2 * margin + rule("Cnt.b")) // step
-            start = (length - (count * step - rule("Cnt.b"))) // 2
-            start -= start % self.mfg_grid
-            for index in range(count):
-                a = start + index * step
-                place(f"cont_{index}", "Cont", a, middle - half, a + self.contact, middle + half)
-            cover = rule("Cnt.c")
-            metal = place("Metal1", "Metal1", 0, middle - half - cover, length, middle + half + cover)
-            pins = {"B": Pin(xy=metal.xy.copy(), layer=["Metal1", "drawing"], netname="B")}
-            return elements, pins, bbox(params)
-
-        def bbox(params):
-            length, _ = geometry(params)
-            height = self.tap_height(params["type"])
-            if params.get("axis", "x") == "x":
-                return np.array([[0, 0], [length, height]])
-            return np.array([[0, 0], [height, length]])
-
-        return self.template("tap", bbox, draw)
+    def tap_shapes(self, kind, length, margin, height):
+        """Activ with its implant or well, and Conts to Metal1, along x."""
+        shapes = [("tap", "Activ", 0, 0, length, height)]
+        if kind == "p":
+            implant = rule("pSD.c1")
+            shapes.append(("implant", "pSD", -implant, -implant, length + implant, height + implant))
+        else:
+            well = rule("NW.e")
+            shapes.append(("nwell", "NWell", -well, -well, length + well, height + well))
+        half = self.contact // 2
+        middle = height // 2
+        for index, a in enumerate(self.contact_row(length, margin, self.contact, rule("Cnt.b"))):
+            shapes.append((f"cont_{index}", "Cont", a, middle - half, a + self.contact, middle + half))
+        cover = rule("Cnt.c")
+        shapes.append(("metal", "Metal1", 0, middle - half - cover, length, middle + half + cover))
+        return shapes
 
     # Vias, centred on the grid point
 

@@ -1,7 +1,6 @@
 # SKY130 technology package
 
 import numpy as np
-from laygo2.object.physical import Pin
 
 from giaprimlib import DesignError
 from giaprimlib.kits.base import Kit, rect, snap_up
@@ -57,6 +56,7 @@ class Sky130(Kit):
     well_margin = 180
     rail_pitch = met1_pitch
     metals = ("li1", "met1", "met2", "met3")
+    mos_layers = {"diff": "diff", "poly": "poly", "contact": "licon"}
     ring_layers = ("tap", "li1", "met1")
 
     def __init__(self):
@@ -64,6 +64,8 @@ class Sky130(Kit):
         self.mcon = rule("mcon.size")
         self.via_cut = rule("via.size")
         self.cut = self.mcon
+        self.contact = self.licon
+        self.tap_margin = rule("licon.7")
 
     # MOS row geometry
 
@@ -96,118 +98,48 @@ class Sky130(Kit):
             "pitch": pitch, "length": length, "strips": strips, "gates": gates, "end": end,
             "contacts": contacts, "head": head,
             "strip_span": (contacts[0] - rule("li.5"), contacts[-1] + self.licon + rule("li.5")),
-            "head_licon": head_bottom,
+            "head_contact": head_bottom,
+            "head_poly": head_bottom - rule("licon.8a"),
             "pad": (head_bottom - rule("li.5") - self.mfg_grid, head_bottom + self.licon + rule("li.5") + self.mfg_grid),
             "poly": (-rule("poly.8"), head_bottom + self.licon + rule("licon.8a")),
         }
 
-    def mos_template(self):
-        def draw(params):
-            kind, w, l, nf = params["type"], params["w"], params["l"], params["nf"]
-            geo = self.mos_geometry(kind, w, l, nf)
-            half = self.licon // 2
-            elements = {}
-            pins = {}
-            elements["diff"] = rect("diff", 0, 0, geo["length"], w)
-            implant = "nsdm" if kind == "n" else "psdm"
-            enclosure = rule("nsd.5a")
-            elements["implant"] = rect(implant, -enclosure, -enclosure, geo["length"] + enclosure, w + enclosure)
-            if kind == "p":
-                well = rule("diff/tap.8")
-                elements["nwell"] = rect("nwell", -well, -well, geo["length"] + well, w + well)
-
-            # Source and drain strips
-            for index, x in enumerate(geo["strips"]):
-                for number, y in enumerate(geo["contacts"]):
-                    elements[f"licon_s{index}_{number}"] = rect("licon", x - half, y, x + half, y + self.licon)
-                strip = rect("li1", x - half, geo["strip_span"][0], x + half, geo["strip_span"][1])
-                elements[f"li_s{index}"] = strip
-                pins[f"S{index}"] = Pin(xy=strip.xy.copy(), layer=["li1", "drawing"], netname=f"S{index}")
-
-            # Gates with their contact heads
-            poly_bottom, poly_top = geo["poly"]
-            head_half = geo["head"] // 2
-            for index, x in enumerate(geo["gates"]):
-                elements[f"poly_{index}"] = rect("poly", x - l // 2, poly_bottom, x + l // 2, poly_top)
-                elements[f"head_{index}"] = rect("poly", x - head_half, geo["head_licon"] - rule("licon.8a"),
-                                                 x + head_half, poly_top)
-                elements[f"licon_g{index}"] = rect("licon", x - half, geo["head_licon"], x + half,
-                                                   geo["head_licon"] + self.licon)
-                pad = rect("li1", x - half, geo["pad"][0], x + half, geo["pad"][1])
-                elements[f"li_g{index}"] = pad
-                pins[f"G{index}"] = Pin(xy=pad.xy.copy(), layer=["li1", "drawing"], netname=f"G{index}")
-            npc = rule("licon.15")
-            elements["npc"] = rect("npc", geo["gates"][0] - half - npc, geo["head_licon"] - npc,
-                                   geo["gates"][-1] + half + npc, geo["head_licon"] + self.licon + npc)
-            return elements, pins, self.mos_bbox(params)
-
-        return self.template("mos", self.mos_bbox, draw)
-
-    def mos_bbox(self, params):
-        geo = self.mos_geometry(params["type"], params["w"], params["l"], params["nf"])
-        return np.array([[0, geo["poly"][0]], [geo["length"], geo["poly"][1]]])
+    def mos_extras(self, kind, w, geo):
+        half = self.licon // 2
+        length = geo["length"]
+        implant = rule("nsd.5a")
+        shapes = {"implant": rect("nsdm" if kind == "n" else "psdm", -implant, -implant, length + implant, w + implant)}
+        if kind == "p":
+            well = rule("diff/tap.8")
+            shapes["nwell"] = rect("nwell", -well, -well, length + well, w + well)
+        npc = rule("licon.15")
+        shapes["npc"] = rect("npc", geo["gates"][0] - half - npc, geo["head_contact"] - npc,
+                             geo["gates"][-1] + half + npc, geo["head_contact"] + self.licon + npc)
+        return shapes
 
     # Tap strip
 
     def tap_height(self, kind="p"):
         return self.licon + 2 * 85
 
-    def tap_template(self):
-        """A strip of substrate ('p') or n-well ('n') tap along x or y, contacted through li1 to met1."""
-        def geometry(params):
-            length, margin = params["length"], params.get("margin", rule("licon.7"))
-            if length < 2 * margin + self.licon:
-                raise DesignError(f"tap strip of {length} nm is too short for one contact")
-            return length, margin
-
-        def draw(params):
-            kind, axis = params["type"], params.get("axis", "x")
-            length, margin = geometry(params)
-            height = self.tap_height(kind)
-            elements = {}
-
-            def place(key, layer, a0, b0, a1, b1):
-                if axis == "x":
-                    elements[key] = rect(layer, a0, b0, a1, b1)
-                else:
-                    elements[key] = rect(layer, b0, a0, b1, a1)
-                return elements[key]
-
-            enclosure = rule("nsd.5a")
-            place("tap", "tap", 0, 0, length, height)
-            place("implant", "psdm" if kind == "p" else "nsdm", -enclosure, -enclosure, length + enclosure, height + enclosure)
-            if kind == "n":
-                well = rule("diff/tap.8")
-                place("nwell", "nwell", -well, -well, length + well, height + well)
-            half = self.licon // 2
-            middle = height // 2
-            step = self.licon + rule("licon.2")
-            count = (length - 2 * margin + rule("licon.2")) // step
-            start = (length - (count * step - rule("licon.2"))) // 2
-            start -= start % self.mfg_grid
-            for index in range(count):
-                a = start + index * step
-                place(f"licon_{index}", "licon", a, middle - half, a + self.licon, middle + half)
-            step = self.mcon + rule("ct.2")
-            count = (length - 2 * margin + rule("ct.2")) // step
-            start = (length - (count * step - rule("ct.2"))) // 2
-            start -= start % self.mfg_grid
-            for index in range(count):
-                a = start + index * step
-                place(f"mcon_{index}", "mcon", a, middle - half, a + self.mcon, middle + half)
-            place("li1", "li1", 0, middle - half, length, middle + half)
-            metal = place("met1", "met1", 0, middle - half - rule("m1.4"), length, middle + half + rule("m1.4"))
-            pins = {"B": Pin(xy=metal.xy.copy(), layer=["met1", "drawing"], netname="B")}
-            return elements, pins, bbox(params)
-
-        def bbox(params):
-            length, _ = geometry(params)
-            height = self.tap_height(params["type"])
-            if params.get("axis", "x") == "x":
-                return np.array([[0, 0], [length, height]])
-            return np.array([[0, 0], [height, length]])
-
-        return self.template("tap", bbox, draw)
+    def tap_shapes(self, kind, length, margin, height):
+        """Tap, implant, well, licons to li1 and mcons to met1, along x."""
+        enclosure = rule("nsd.5a")
+        half = self.licon // 2
+        middle = height // 2
+        shapes = [("tap", "tap", 0, 0, length, height),
+                  ("implant", "psdm" if kind == "p" else "nsdm", -enclosure, -enclosure, length + enclosure,
+                   height + enclosure)]
+        if kind == "n":
+            well = rule("diff/tap.8")
+            shapes.append(("nwell", "nwell", -well, -well, length + well, height + well))
+        for index, a in enumerate(self.contact_row(length, margin, self.licon, rule("licon.2"))):
+            shapes.append((f"licon_{index}", "licon", a, middle - half, a + self.licon, middle + half))
+        for index, a in enumerate(self.contact_row(length, margin, self.mcon, rule("ct.2"))):
+            shapes.append((f"mcon_{index}", "mcon", a, middle - half, a + self.mcon, middle + half))
+        shapes.append(("li1", "li1", 0, middle - half, length, middle + half))
+        shapes.append(("metal", "met1", 0, middle - half - rule("m1.4"), length, middle + half + rule("m1.4")))
+        return shapes
 
     # Vias, centred on the grid point
 
