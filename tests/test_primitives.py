@@ -102,8 +102,8 @@ def test_diffpair_m_schematic_against_written_numbers():
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 10
     assert all(device[6:] == ["W=2", "L=1"] and device[5] == "sky130_fd_pr__nfet_01v8" for device in devices)
-    assert devices[0][:5] == ["XD0", "S", "B", "S", "B"]
-    assert devices[-1][:5] == ["XD9", "S", "B", "S", "B"]
+    assert devices[0][:5] == ["XD_0", "S", "B", "S", "B"]
+    assert devices[-1][:5] == ["XD_9", "S", "B", "S", "B"]
     assert sum(device[2] == "G1" for device in devices) == 4
     assert sum(device[2] == "G2" for device in devices) == 4
 
@@ -116,16 +116,16 @@ def test_sg13g2_diffpair_s_schematic_against_written_numbers():
     assert lines[1] == ".subckt diffpair_s D1 D2 G1 G2 S B"
     devices = [line.split() for line in lines if line.startswith("X")]
     assert devices == [
-        ["XD0", "S", "B", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
-        ["XA1", "S", "G1", "D1", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
-        ["XA2", "D1", "G1", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
-        ["XB3", "S", "G2", "D2", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
-        ["XB4", "D2", "G2", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
-        ["XB5", "S", "G2", "D2", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
-        ["XB6", "D2", "G2", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
-        ["XA7", "S", "G1", "D1", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
-        ["XA8", "D1", "G1", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
-        ["XD9", "S", "B", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
+        ["XD_0", "S", "B", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
+        ["XA_1", "S", "G1", "D1", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
+        ["XA_2", "D1", "G1", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
+        ["XB_3", "S", "G2", "D2", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
+        ["XB_4", "D2", "G2", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
+        ["XB_5", "S", "G2", "D2", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
+        ["XB_6", "D2", "G2", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
+        ["XA_7", "S", "G1", "D1", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
+        ["XA_8", "D1", "G1", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
+        ["XD_9", "S", "B", "S", "B", "sg13_lv_nmos", "W=1u", "L=0.5u"],
     ]
     assert lines[-1] == ".ends diffpair_s"
 
