@@ -8,7 +8,7 @@ PY = $(VENV)/bin/python
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: all check clean kitdata sizing-report model-speed
+.PHONY: all check layout-check clean kitdata sizing-report model-speed
 
 all: $(VENV)/.done
 	$(PY) -m giaprimlib.build --kit sky130 --kit sg13g2 --out build
@@ -21,7 +21,13 @@ $(VENV)/.done: pyproject.toml
 
 check: all
 	$(PY) -m pytest -q tests
+	$(MAKE) layout-check
 	scripts/signoff-all.sh signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml signoff/dsm_sky130.toml signoff/dsm_sg13g2.toml
+
+# Guard rings closed and dummies present in every built cell
+layout-check: all
+	$(PY) -m giaprimlib.layout.check sky130 build/sky130/gds/*.gds
+	$(PY) -m giaprimlib.layout.check sg13g2 build/sg13g2/gds/*.gds
 
 # Regenerate the committed kit tables and the sizing report
 kitdata: $(VENV)/.done

@@ -181,4 +181,16 @@ Cases found while the primitives were signed off on both kits.
    * - signoff's LVS refuses a cell whose schematic holds no device, and a lone guard ring holds none.
      - Minor
      - Each ring size is signed off around the diff pair of the same size (``diffpair_s_ring``, ``diffpair_m_ring``, ``diffpair_l_ring``). The lone rings are still drawn for the layout check's tests.
-     - ``tests/test_primitives.py::test_guard_ring_is_one_closed_ring`` and the signoff runs of both primitives configurations.
+     - ``tests/test_primitives.py::test_guard_ring_is_one_closed_ring``, the layout check on every built cell (``make layout-check``) and the signoff runs of both primitives configurations.
+   * - A guard ring with a gap, or a matched row without its end dummies, passes DRC and LVS, because extraction sees neither.
+     - Major
+     - The layout check (``python -m giaprimlib.layout.check``) reads the GDS alone. It fails with "guard ring open" unless the tap and first-metal shapes of each ring close and share the tap's net, and with "dummy missing" unless the outermost gate at each end of every row is on a tap's net with one net on both sides.
+     - ``tests/test_layout_check.py`` (every built cell, and the cases of ``tests/cases/layout_check.toml`` on both kits), and the fault ``guard_ring_gap`` of both primitives configurations.
+   * - The reference of the 1:4 mirror has one drain strip, so its rail was a single via's metal and failed met1.6 (SKY130) and M2.d (SG13G2).
+     - Minor
+     - A rail with one via spans the gate tracks on both sides.
+     - drc of ``mirror_m_ring`` in both primitives configurations.
+   * - The SKY130 PMOS gate contact sat 0.19 um from p-diffusion, under the 0.235 um of licon.9 with psdm.5a.
+     - Minor
+     - PMOS gate heads keep the combined rule, read from Magic's technology file.
+     - drc of ``mirror_l_ring`` (PMOS) on SKY130.

@@ -6,7 +6,7 @@ from laygo2.object.physical import VirtualInstance
 
 from giaprimlib.kits.base import rect
 from giaprimlib.layout.export import flatten
-from giaprimlib.primitives import diffpair, guardring
+from giaprimlib.primitives import diffpair, guardring, mirror
 
 # Sizes in nm, the same on both kits; fingers are per device
 DIFFPAIR_SIZES = {
@@ -19,6 +19,11 @@ GUARDRING_SIZES = {
     "guardring_m": {"kind": "p", "width": 15000, "height": 8000},
     "guardring_l": {"kind": "p", "width": 30000, "height": 15000},
 }
+MIRROR_SIZES = {
+    "mirror_s": {"kind": "n", "w": 1000, "l": 1000, "ratio": (1, 1), "fingers": 4},
+    "mirror_m": {"kind": "n", "w": 2000, "l": 1000, "ratio": (1, 4), "fingers": 2},
+    "mirror_l": {"kind": "p", "w": 1000, "l": 4000, "ratio": (1, 1, 1, 1, 1), "fingers": 4},
+}
 RING_CLEARANCE = 600
 
 
@@ -27,8 +32,8 @@ def extent(design):
     return boxes[:, 0, :].min(axis=0), boxes[:, 1, :].max(axis=0)
 
 
-def diffpair_in_ring(kit, name, size):
-    pair = diffpair.generate(kit, name=f"{name}_pair", **DIFFPAIR_SIZES[size])
+def in_ring(kit, name, pair, kind):
+    """The content inside a guard ring of its body's type, its body tap strapped to the ring."""
     low, high = extent(pair)
     grid = kit.mfg_grid
     offset = RING_CLEARANCE - low
@@ -39,7 +44,7 @@ def diffpair_in_ring(kit, name, size):
     height += -height % grid
 
     design = Design(name=name)
-    ring = "p" if DIFFPAIR_SIZES[size]["kind"] == "n" else "n"
+    ring = "p" if kind == "n" else "n"
     guardring.generate(kit, ring, width, height, design=design)
     del design.elements["B"]
     design.pins.pop("B", None)
@@ -59,13 +64,8 @@ def diffpair_in_ring(kit, name, size):
     return design
 
 
-def diffpair_ring_schematic(kit, size):
-    circuit = diffpair.schematic(kit, **DIFFPAIR_SIZES[size])
-    return circuit
-
-
 def catalogue(kit):
-    """Name, layout generator, schematic, and drawing engine of every cell."""
+    """Layout generator and schematic of every cell, by name."""
     cells = {}
     for name, size in DIFFPAIR_SIZES.items():
         cells[name] = (lambda k, n=name, s=size: diffpair.generate(k, name=n, **s),
@@ -73,10 +73,14 @@ def catalogue(kit):
     for name, size in GUARDRING_SIZES.items():
         cells[name] = (lambda k, n=name, s=size: guardring.generate(k, name=n, **s),
                        lambda k: guardring.schematic(k))
-    for size in DIFFPAIR_SIZES:
+    for size, values in DIFFPAIR_SIZES.items():
         name = f"{size}_ring"
-        cells[name] = (lambda k, n=name, s=size: diffpair_in_ring(k, n, s),
-                       lambda k, s=size: diffpair_ring_schematic(k, s))
+        cells[name] = (lambda k, n=name, v=values: in_ring(k, n, diffpair.generate(k, name=f"{n}_pair", **v), v["kind"]),
+                       lambda k, v=values: diffpair.schematic(k, **v))
+    for size, values in MIRROR_SIZES.items():
+        name = f"{size}_ring"
+        cells[name] = (lambda k, n=name, v=values: in_ring(k, n, mirror.generate(k, name=f"{n}_row", **v), v["kind"]),
+                       lambda k, v=values: mirror.schematic(k, **v))
     return cells
 
 

@@ -9,14 +9,13 @@ import klayout.db as kdb
 import pytest
 
 from giaprimlib import DesignError
-from giaprimlib.cells import DIFFPAIR_SIZES, GUARDRING_SIZES, catalogue, signed_off
+from giaprimlib.cells import DIFFPAIR_SIZES, GUARDRING_SIZES, MIRROR_SIZES, catalogue, signed_off
 from giaprimlib.kits import KITS, load_kit
 from giaprimlib.layout.export import write_gds
 from giaprimlib.netlist.render import render
 from giaprimlib.primitives import diffpair, guardring
 
 ROOT = Path(__file__).resolve().parents[1]
-PORTS = {"diffpair": {"D1", "D2", "G1", "G2", "S", "B"}, "guardring": {"B"}}
 CELLS = [(kit, name) for kit in KITS for name in catalogue(load_kit(kit))]
 
 
@@ -58,8 +57,8 @@ def test_cell_ports_and_grid(tmp_path, kit_name, name):
     print(f"writing {kit_name} {name} and reading back its labels and vertices")
     layout = written(tmp_path, kit, name)
     found = labels(layout, kit)
-    family = "guardring" if name.startswith("guardring") else "diffpair"
-    assert set(found) == PORTS[family]
+    _, circuit = catalogue(kit)[name]
+    assert set(found) == set(circuit(kit)["ports"])
     assert all(on_pin for places in found.values() for _, on_pin in places)
     for index in layout.layer_indexes():
         for shape in layout.top_cell().shapes(index).each():
@@ -161,7 +160,7 @@ def test_guard_ring_is_one_closed_ring(tmp_path, kit_name, name):
 def test_lone_rings_leave_the_signoff_list(kit_name):
     kit = load_kit(kit_name)
     print(f"reading the signoff list of {kit_name}")
-    expected = sorted([*DIFFPAIR_SIZES, *(f"{size}_ring" for size in DIFFPAIR_SIZES)])
+    expected = sorted([*DIFFPAIR_SIZES, *(f"{size}_ring" for size in [*DIFFPAIR_SIZES, *MIRROR_SIZES])])
     assert sorted(signed_off(kit)) == expected
     config = (ROOT / "signoff" / f"primitives_{kit_name}.toml").read_text()
     listed = config.split("cells = [", 1)[1].split("]", 1)[0]

@@ -42,6 +42,7 @@ class Kit:
     mos_layers = {}
     metals = ()
     ring_layers = ()
+    check_layers = {}
 
     def layer(self, name, purpose="drawing"):
         try:

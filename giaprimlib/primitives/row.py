@@ -58,10 +58,12 @@ def generate(kit, name, kind, w, l, gates, strips, below, above):
         connect(x, pad, gate[1])
         used.setdefault(gate[1], []).append(x)
 
-    # Rails and their pins
+    # Rails and their pins; a rail with one via spans the gates beside it to keep its metal area
     for net, places in used.items():
-        wire = design.route(grid=grid, mn=[[column[min(places)], row[rails[net]]],
-                                          [column[max(places)], row[rails[net]]]])
+        first, last = column[min(places)], column[max(places)]
+        if first == last:
+            first, last = first - 1, last + 1
+        wire = design.route(grid=grid, mn=[[first, row[rails[net]]], [last, row[rails[net]]]])
         xy = wire.xy + np.array([[-wire.hextension, -wire.vextension], [wire.hextension, wire.vextension]])
         design.append(Pin(xy=xy, layer=[kit.rail_layer, "pin"], netname=net, name=net))
 

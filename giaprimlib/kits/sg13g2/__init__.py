@@ -48,6 +48,7 @@ class Sg13g2(Kit):
     metals = METALS
     mos_layers = {"diff": "Activ", "poly": "GatPoly", "contact": "Cont"}
     ring_layers = ("Activ", "Metal1")
+    check_layers = {"diff": "Activ", "tap": "Activ", "poly": "GatPoly", "stack": ("Cont", "Metal1", "Via1", "Metal2")}
 
     def __init__(self):
         self.mfg_grid = round(rule("grid"))

@@ -58,6 +58,8 @@ class Sky130(Kit):
     metals = ("li1", "met1", "met2", "met3")
     mos_layers = {"diff": "diff", "poly": "poly", "contact": "licon"}
     ring_layers = ("tap", "li1", "met1")
+    check_layers = {"diff": "diff", "tap": "tap", "poly": "poly",
+                    "stack": ("licon", "li1", "mcon", "met1", "via", "met2")}
 
     def __init__(self):
         self.licon = rule("licon.size")
@@ -93,7 +95,7 @@ class Sky130(Kit):
         bottom -= bottom % self.mfg_grid
         contacts = [bottom + index * step for index in range(count)]
 
-        head_bottom = w + rule("licon.14")
+        head_bottom = w + (rule("licon.14") if kind == "n" else rule("licon.9+psdm.5a"))
         return {
             "pitch": pitch, "length": length, "strips": strips, "gates": gates, "end": end,
             "contacts": contacts, "head": head,

@@ -41,12 +41,12 @@ def _magic_rules():
     text = re.sub(r"\\\s*\n", " ", text)
     rules = {}
     for line in text.splitlines():
-        found = re.match(r'\s*(width|spacing|surround|overhang|extend|area)\s+(.*?)"(.*)\((\S+)\)"', line)
+        found = re.match(r'\s*(width|spacing|surround|overhang|extend|area)\s+(.*?)"(.*)\(([^()]+)\)"', line)
         if not found:
             continue
         numbers = [int(token) for token in found.group(2).split() if token.isdigit()]
         if numbers:
-            rules.setdefault(found.group(4), numbers[0])
+            rules.setdefault(found.group(4).replace(" ", ""), numbers[0])
     return rules
 
 

@@ -1,0 +1,175 @@
+# Guard-ring and dummy check
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from giaprimlib import DesignError
+from giaprimlib.kits import load_kit
+
+# Cell families and what each must hold
+NEEDS_ROW = ("diffpair", "mirror")
+NEEDS_RING = ("guardring",)
+
+
+class LayoutFault(Exception):
+    """A layout that fails the check, with the plain message to print."""
+
+
+def needs(cell):
+    row = cell.startswith(NEEDS_ROW)
+    ring = cell.startswith(NEEDS_RING) or cell.endswith("_ring")
+    return row, ring
+
+
+def inside(polygon):
+    """A point that lies inside the polygon."""
+    piece = polygon.decompose_convex()[0]
+    return piece.bbox().center()
+
+
+class Cell:
+    def __init__(self, layout, cell, kit):
+        self.name = cell.name
+        self.layout = layout
+        self.kit = kit
+        self.cell = cell
+        names = kit.check_layers
+        self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+        self.regions = {}
+        for name in {names["diff"], names["tap"], names["poly"], *names["stack"], *kit.ring_layers}:
+            index = layout.find_layer(*kit.layer(name))
+            self.regions[name] = self.l2n.make_layer(index, name) if index is not None else self.l2n.make_layer(name)
+
+        # Device rows cross poly, taps do not
+        diffusion = self.regions[names["diff"]]
+        poly = self.regions[names["poly"]]
+        self.rows = diffusion.interacting(poly)
+        self.taps = self.regions[names["tap"]].not_interacting(poly)
+        self.sd = self.rows - poly
+        self.l2n.register(self.rows, "rows")
+        self.l2n.register(self.taps, "taps")
+        self.l2n.register(self.sd, "sd")
+
+        # Join the layers as the masks do
+        stack = [self.regions[name] for name in names["stack"]]
+        for region in (poly, self.sd, self.taps, *stack):
+            self.l2n.connect(region)
+        for region in (poly, self.sd, self.taps):
+            self.l2n.connect(region, stack[0])
+        for lower, upper in zip(stack, stack[1:]):
+            self.l2n.connect(lower, upper)
+        self.l2n.extract_netlist()
+
+    def net(self, region, point):
+        found = self.l2n.probe_net(region, point)
+        return None if found is None else found.cluster_id
+
+    def rings(self):
+        """Closed tap rings, or a fault when a ring is open or missing."""
+        everything = self.cell.bbox()
+        if self.rows.is_empty():
+            target = kdb.Box(everything.center(), everything.center())
+        else:
+            target = self.rows.bbox()
+        candidates = [polygon for polygon in self.taps.merged().each() if polygon.bbox().contains(target.p1)
+                      and polygon.bbox().contains(target.p2)]
+        if not candidates:
+            raise LayoutFault(f"{self.name}: no guard ring found around the cell's content")
+        closed = [polygon for polygon in candidates if polygon.holes() >= 1]
+        if not closed:
+            raise LayoutFault(f"{self.name}: guard ring open in {self.kit.ring_layers[0]}")
+        for polygon in closed:
+            band = kdb.Region(polygon)
+            contacts = self.regions[self.kit.check_layers["stack"][0]] & band
+            if contacts.is_empty():
+                raise LayoutFault(f"{self.name}: guard ring open, no contact on its tap")
+            for metal in self.kit.ring_layers[1:]:
+                pieces = (self.regions[metal] & band).merged()
+                if not any(piece.holes() >= 1 for piece in pieces.each()):
+                    raise LayoutFault(f"{self.name}: guard ring open in {metal}")
+            tap_net = self.net(self.taps, inside(polygon))
+            for metal in self.kit.ring_layers[1:]:
+                piece = next(piece for piece in (self.regions[metal] & band).merged().each() if piece.holes() >= 1)
+                if self.net(self.regions[metal], inside(piece)) != tap_net:
+                    raise LayoutFault(f"{self.name}: guard ring open, its {metal} is not on the tap's net")
+        return len(closed)
+
+    def dummies(self):
+        """Every row of fingers ends in a dummy at each end, gate on a tap's net and both sides on one net."""
+        poly = self.regions[self.kit.check_layers["poly"]]
+        tap_nets = {self.net(self.taps, inside(polygon)) for polygon in self.taps.merged().each()}
+        rows = list(self.rows.merged().each())
+        for number, row in enumerate(rows, 1):
+            gates = list((poly & kdb.Region(row)).merged().each())
+            along_x = row.bbox().width() >= row.bbox().height()
+            gates.sort(key=lambda gate: gate.bbox().center().x if along_x else gate.bbox().center().y)
+            if len(gates) < 3:
+                raise LayoutFault(f"{self.name}: dummy missing, row {number} has {len(gates)} gates")
+            for side, gate in (("left", gates[0]), ("right", gates[-1])):
+                box = gate.bbox()
+                centre = box.center()
+                if along_x:
+                    before, after = kdb.Point(box.left - 10, centre.y), kdb.Point(box.right + 10, centre.y)
+                else:
+                    before, after = kdb.Point(centre.x, box.bottom - 10), kdb.Point(centre.x, box.top + 10)
+                gate_net = self.net(poly, centre)
+                first, second = self.net(self.sd, before), self.net(self.sd, after)
+                if gate_net not in tap_nets or first is None or first != second:
+                    raise LayoutFault(f"{self.name}: dummy missing at the {side} end of row {number}")
+        return len(rows)
+
+
+def check_file(kit, path):
+    """Messages for one GDS: one line per top cell, and whether every cell passed."""
+    path = Path(path)
+    if not path.is_file():
+        return [f"{path}: cannot read, no such file"], False
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        return [f"{path}: cannot read, {str(error).splitlines()[0]}"], False
+    tops = list(layout.top_cells())
+    if not tops or all(cell.bbox().empty() for cell in tops):
+        return [f"{path}: holds no shapes"], False
+    lines, passed = [], True
+    for cell in tops:
+        row_needed, ring_needed = needs(cell.name)
+        try:
+            found = Cell(layout, cell, kit)
+            rows = found.dummies()
+            if row_needed and rows == 0:
+                raise LayoutFault(f"{cell.name}: no matched row found")
+            rings = found.rings() if ring_needed else 0
+            lines.append(f"{cell.name}: ok, {rows} rows with dummies, {rings} closed rings")
+        except LayoutFault as fault:
+            lines.append(str(fault))
+            passed = False
+    return lines, passed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="giaprimlib.layout.check")
+    parser.add_argument("kit")
+    parser.add_argument("gds", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        kit = load_kit(args.kit)
+    except DesignError as error:
+        print(f"layout check: {error}")
+        return 2
+    failed = 0
+    for path in args.gds:
+        lines, passed = check_file(kit, path)
+        for line in lines:
+            print(f"layout check: {line}")
+        failed += not passed
+    print(f"layout check: {len(args.gds) - failed} of {len(args.gds)} files passed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -30,15 +30,20 @@ Each signoff log is kept in `build/signoff-NAME.txt`. The last line of a run is 
 
 ## Primitives and what is signed off
 
-The diff pair and guard ring generators are written once against laygo2 and drawn on both kits from each kit's own rules. The sizes are the same on both kits.
+The diff pair, mirror and guard ring generators are written once against laygo2 and drawn on both kits from each kit's own rules. The sizes are the same on both kits.
 
 | cell | what it holds | signed off |
 |---|---|---|
 | `diffpair_s`, `diffpair_m`, `diffpair_l` | NMOS pair, ABBA, W 1, 2 and 4 um per finger, L 0.5, 1 and 1 um, 4, 4 and 8 fingers per device, one dummy at each row end, body tap along the top | yes |
 | `diffpair_s_ring`, `diffpair_m_ring`, `diffpair_l_ring` | the pair of the same size inside a substrate guard ring, the pair's body strapped to the ring | yes |
+| `mirror_s_ring` | NMOS 1:1 mirror for bias copies, W 1 um, L 1 um, 4 fingers per device (R O O R in two-finger units), in a substrate ring | yes |
+| `mirror_m_ring` | NMOS 1:4 mirror for the OTA bias at a 10 uA reference, W 2 um, L 1 um, 2 fingers for the reference and 8 for the output (O O R O O) | yes |
+| `mirror_l_ring` | PMOS reference plus four 1:1 outputs, the DAC's source pattern at about 1 uA, W 1 um, L 4 um, 4 fingers per device (D4 D3 D2 D1 R R D1 D2 D3 D4), in an n-well ring | yes |
 | `guardring_s`, `guardring_m`, `guardring_l` | a lone ring around 5 by 5, 15 by 8 and 30 by 15 um | no |
 
-signoff's LVS refuses a cell whose schematic holds no device, and a lone ring holds none. Each ring size is therefore signed off around the pair of the same size. The lone rings are still built, because the ring tests in `tests/test_primitives.py` use them.
+signoff's LVS refuses a cell whose schematic holds no device, and a lone ring holds none. Each ring size is therefore signed off around the pair of the same size. The lone rings are still built, because the ring tests and the layout check's tests use them.
+
+Every mirror is one row of two-finger units laid out as a palindrome, so each device's centroid is the row's centre. When more than one device has an odd number of units, the reference's finger count must be doubled, and the generator says so. No ratio needs two rows.
 
 `signoff/primitives_sky130.toml` and `signoff/primitives_sg13g2.toml` hold these rows:
 
@@ -46,9 +51,18 @@ signoff's LVS refuses a cell whose schematic holds no device, and a lone ring ho
 |---|---|---|
 | `diffpair_m_current` | 39 to 245 uA (SKY130), 74 to 496 uA (SG13G2) | the square-law estimate of each corner from the kit table (`giaprimlib/sizing/squarelaw.py`), 25% either side |
 | `diffpair_m_imbalance` | 0.4% (SKY130), 0.2% (SG13G2) | 1.5 times the worst reading of the drawn pair, extracted with wire resistance |
+| `mirror_m_ratio` | 3.96 to 4.04 | 1% of the design ratio of `mirror_m_ring`, with the output drain at the reference drain voltage and wire resistance |
 | `CELL_area` | drawn area plus 10% | the drawing |
 
-The fault `diffpair_source_strap_cut` cuts one source strip of the pair to a single contact in a copy, and the imbalance row must fail on it.
+The fault `diffpair_source_strap_cut` cuts one source strip of the pair to a single contact in a copy, and the imbalance row must fail on it. The fault `guard_ring_gap` cuts 0.4 um out of the bottom side of the ring of `diffpair_m_ring` in a copy of the built GDS, and the layout check must say "guard ring open".
+
+## Layout check
+
+Extraction cannot see a guard ring with a gap or a row without its dummies, so `make check` runs a check of the project's own on every built cell of both kits (`make layout-check`):
+
+    python -m giaprimlib.layout.check KIT GDS...
+
+It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair or mirror cell must hold a row, and a cell named `*_ring` or `guardring_*` a ring. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
 
 ## Sizing and the behavioural model
 
