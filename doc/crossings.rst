@@ -28,3 +28,21 @@ Diff pair
      - at most 0.2, met
 
 The SKY130 current row is set from the square-law estimate at the three corners of the configuration, where ss is hot. At ss with -40 C and 1.62 V the threshold is higher and the gate sits at 0.81 V, so the current falls to 35.0 uA. The kit tables hold no sweep at that crossing, so the row is not widened. The case is listed in ``signoff/pending`` under ``crossings:sky130``.
+
+Mirror
+------
+
+``signoff sim signoff/primitives_sky130.toml mirror_ratio --at vdd=1.62,1.98 --at temp=-40,85`` and the same on ``primitives_sg13g2.toml`` with ``--at vdd=1.08,1.32``, run at the commit that added the mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - mirror_m_ratio
+     - Row
+   * - SKY130
+     - 4.0015 to 4.0021
+     - 3.96 to 4.04, met
+   * - SG13G2
+     - 4.0001 to 4.0003
+     - 3.96 to 4.04, met
