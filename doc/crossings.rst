@@ -46,3 +46,24 @@ Mirror
    * - SG13G2
      - 4.0001 to 4.0003
      - 3.96 to 4.04, met
+
+Cap array
+---------
+
+``signoff sim signoff/primitives_sky130.toml caparray_c --at vdd=1.62,1.98 --at temp=-40,85`` and the same on ``primitives_sg13g2.toml`` with ``--at vdd=1.08,1.32``, run at the commit that added the cap array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - caparray_s_ratio
+     - caparray_s_a_value and b_value (fF)
+     - Rows
+   * - SKY130
+     - 0.99941 to 0.99955
+     - 273.9 to 360.9
+     - 0.995 to 1.005 and 261 to 369, met
+   * - SG13G2
+     - 0.9994 to 0.9995
+     - 719.2 to 877.3
+     - 0.995 to 1.005 and 715 to 925, met

@@ -194,3 +194,11 @@ Cases found while the primitives were signed off on both kits.
      - Minor
      - PMOS gate heads keep the combined rule, read from Magic's technology file.
      - drc of ``mirror_l_ring`` (PMOS) on SKY130.
+   * - In a first cap array the buses of the first capacitor ran next to one row of plates and those of the second nearer the middle, and the extracted ratio read 0.9964 on SKY130.
+     - Minor
+     - A dummy bus, tied to the guard ring, runs at both edges of every channel. The ratio now reads 0.9994 to 0.9996 on both kits.
+     - The caparray_s_ratio row of both primitives configurations.
+   * - The trimmed integrator capacitor was asked for with four trim groups (1, 2, 4 and 8 units), while the sizing trims with five bits.
+     - Minor
+     - ``caparray_m`` follows the sizing: the base and five groups of 1, 2, 4, 8 and 16 units.
+     - ``tests/test_cap_array.py::test_caparray_m_schematic_against_written_numbers``.

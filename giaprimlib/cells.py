@@ -6,7 +6,7 @@ from laygo2.object.physical import VirtualInstance
 
 from giaprimlib.kits.base import rect
 from giaprimlib.layout.export import flatten
-from giaprimlib.primitives import diffpair, guardring, mirror
+from giaprimlib.primitives import cap_array, diffpair, guardring, mirror
 
 # Sizes in nm, the same on both kits; fingers are per device
 DIFFPAIR_SIZES = {
@@ -24,6 +24,15 @@ MIRROR_SIZES = {
     "mirror_m": {"kind": "n", "w": 2000, "l": 1000, "ratio": (1, 4), "fingers": 2},
     "mirror_l": {"kind": "p", "w": 1000, "l": 4000, "ratio": (1, 1, 1, 1, 1), "fingers": 4},
 }
+# Unit side (nm) of C1's unit on each kit, and the capacitors of each array by units
+CAP_SIDES = {"sky130": 6000, "sg13g2": 11450}
+CAPARRAY_SIZES = {
+    "caparray_s": [("A", 4), ("B", 4)],
+    "caparray_m": [("C0", None), ("C1", 1), ("C2", 2), ("C4", 4), ("C8", 8), ("C16", 16)],
+    "caparray_l": [("A", 32), ("B", 32)],
+}
+# Fixed units of C1 ahead of the trim groups, from the sizing
+CAP_BASE = {"sky130": 22, "sg13g2": 17}
 RING_CLEARANCE = 600
 
 
@@ -81,7 +90,16 @@ def catalogue(kit):
         name = f"{size}_ring"
         cells[name] = (lambda k, n=name, v=values: in_ring(k, n, mirror.generate(k, name=f"{n}_row", **v), v["kind"]),
                        lambda k, v=values: mirror.schematic(k, **v))
+    for name in CAPARRAY_SIZES:
+        cells[name] = (lambda k, n=name: in_ring(k, n, cap_array.generate(k, capacitors(k, n), CAP_SIDES[k.name],
+                                                                          name=f"{n}_array"), "n"),
+                       lambda k, n=name: cap_array.schematic(k, capacitors(k, n), CAP_SIDES[k.name]))
     return cells
+
+
+def capacitors(kit, name):
+    """Capacitors of an array as (name, units), the base of C1 taken from the kit."""
+    return [(cap, CAP_BASE[kit.name] if units is None else units) for cap, units in CAPARRAY_SIZES[name]]
 
 
 def signed_off(kit):

@@ -63,6 +63,10 @@ def make_case(tmp_path, kit, case):
         gap.cut(layout, gap.bottom_gap(outer, inner), layers)
     elif edit in ("left_dummy", "right_dummy"):
         edit_gates(layout, kit, edit.split("_")[0])
+    elif edit == "dummy_unit":
+        mim = kdb.Region(layout.top_cell().shapes(layout.find_layer(*kit.layer(kit.mim_layers["mim"]))))
+        corner = min(mim.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+        gap.cut(layout, corner.bbox(), {kit.layer(kit.mim_layers["mim"]), kit.layer(kit.mim_layers["plate_cut"])})
     elif edit == "no_ring":
         outer, inner = gap.ring_boxes(layout, kit)
         for box in (kdb.Box(outer.left - 1000, outer.bottom - 1000, outer.right + 1000, inner.bottom),

@@ -9,7 +9,7 @@ import klayout.db as kdb
 import pytest
 
 from giaprimlib import DesignError
-from giaprimlib.cells import DIFFPAIR_SIZES, GUARDRING_SIZES, MIRROR_SIZES, catalogue, signed_off
+from giaprimlib.cells import CAPARRAY_SIZES, DIFFPAIR_SIZES, GUARDRING_SIZES, MIRROR_SIZES, catalogue, signed_off
 from giaprimlib.kits import KITS, load_kit
 from giaprimlib.layout.export import write_gds
 from giaprimlib.netlist.render import render
@@ -160,7 +160,8 @@ def test_guard_ring_is_one_closed_ring(tmp_path, kit_name, name):
 def test_lone_rings_leave_the_signoff_list(kit_name):
     kit = load_kit(kit_name)
     print(f"reading the signoff list of {kit_name}")
-    expected = sorted([*DIFFPAIR_SIZES, *(f"{size}_ring" for size in [*DIFFPAIR_SIZES, *MIRROR_SIZES])])
+    expected = sorted([*DIFFPAIR_SIZES, *(f"{size}_ring" for size in [*DIFFPAIR_SIZES, *MIRROR_SIZES]),
+                       *CAPARRAY_SIZES])
     assert sorted(signed_off(kit)) == expected
     config = (ROOT / "signoff" / f"primitives_{kit_name}.toml").read_text()
     listed = config.split("cells = [", 1)[1].split("]", 1)[0]

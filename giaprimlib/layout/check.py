@@ -11,7 +11,8 @@ from giaprimlib.kits import load_kit
 
 # Cell families and what each must hold
 NEEDS_ROW = ("diffpair", "mirror")
-NEEDS_RING = ("guardring",)
+NEEDS_RING = ("guardring", "caparray")
+NEEDS_UNITS = ("caparray",)
 
 
 class LayoutFault(Exception):
@@ -21,7 +22,7 @@ class LayoutFault(Exception):
 def needs(cell):
     row = cell.startswith(NEEDS_ROW)
     ring = cell.startswith(NEEDS_RING) or cell.endswith("_ring")
-    return row, ring
+    return row, ring, cell.startswith(NEEDS_UNITS)
 
 
 def inside(polygon):
@@ -39,7 +40,7 @@ class Cell:
         names = kit.check_layers
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
         self.regions = {}
-        for name in {names["diff"], names["tap"], names["poly"], *names["stack"], *kit.ring_layers}:
+        for name in {names["diff"], names["tap"], names["poly"], *names["stack"], *names["mim"], *kit.ring_layers}:
             index = layout.find_layer(*kit.layer(name))
             self.regions[name] = self.l2n.make_layer(index, name) if index is not None else self.l2n.make_layer(name)
 
@@ -53,8 +54,21 @@ class Cell:
         self.l2n.register(self.taps, "taps")
         self.l2n.register(self.sd, "sd")
 
-        # Join the layers as the masks do
+        # A cut on the MIM joins the MIM to the top metal, not the metal under it
+        mim, mim_cut, top = (self.regions[name] for name in names["mim"])
+        on_mim = mim_cut & mim
+        self.l2n.register(on_mim, "on_mim")
         stack = [self.regions[name] for name in names["stack"]]
+        if names["mim"][1] in names["stack"]:
+            index = names["stack"].index(names["mim"][1])
+            stack[index] = stack[index] - mim
+            self.l2n.register(stack[index], "off_mim")
+        self.l2n.connect(mim)
+        self.l2n.connect(on_mim)
+        self.l2n.connect(mim, on_mim)
+        self.l2n.connect(on_mim, top)
+
+        # Join the layers as the masks do
         for region in (poly, self.sd, self.taps, *stack):
             self.l2n.connect(region)
         for region in (poly, self.sd, self.taps):
@@ -122,6 +136,29 @@ class Cell:
         return len(rows)
 
 
+    def units(self):
+        """Every place on the outer ring of the unit grid holds a MIM whose plates are both on a tap's net."""
+        names = self.kit.check_layers
+        mims = list(self.regions[names["mim"][0]].merged().each())
+        if not mims:
+            raise LayoutFault(f"{self.name}: no unit array found")
+        xs = sorted({polygon.bbox().center().x for polygon in mims})
+        ys = sorted({polygon.bbox().center().y for polygon in mims})
+        found = {(polygon.bbox().center().x, polygon.bbox().center().y) for polygon in mims}
+        tap_nets = {self.net(self.taps, inside(polygon)) for polygon in self.taps.merged().each()}
+        ring = [(x, y) for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])]
+        for x, y in ring:
+            where = f"({x / 1000:.3f}, {y / 1000:.3f})"
+            if (x, y) not in found:
+                raise LayoutFault(f"{self.name}: dummy ring broken, no unit at {where}")
+            point = kdb.Point(x, y)
+            top = self.net(self.regions[names["mim"][0]], point)
+            plate = self.net(self.regions[names["plate"]], point)
+            if top not in tap_nets or plate not in tap_nets:
+                raise LayoutFault(f"{self.name}: dummy ring broken, the unit at {where} is not tied off")
+        return len(ring)
+
+
 def check_file(kit, path):
     """Messages for one GDS: one line per top cell, and whether every cell passed."""
     path = Path(path)
@@ -137,14 +174,16 @@ def check_file(kit, path):
         return [f"{path}: holds no shapes"], False
     lines, passed = [], True
     for cell in tops:
-        row_needed, ring_needed = needs(cell.name)
+        row_needed, ring_needed, units_needed = needs(cell.name)
         try:
             found = Cell(layout, cell, kit)
             rows = found.dummies()
             if row_needed and rows == 0:
                 raise LayoutFault(f"{cell.name}: no matched row found")
             rings = found.rings() if ring_needed else 0
-            lines.append(f"{cell.name}: ok, {rows} rows with dummies, {rings} closed rings")
+            units = found.units() if units_needed else 0
+            text = f"{cell.name}: ok, {rows} rows with dummies, {rings} closed rings"
+            lines.append(text + (f", {units} dummy units around the array" if units_needed else ""))
         except LayoutFault as fault:
             lines.append(str(fault))
             passed = False

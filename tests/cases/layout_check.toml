@@ -54,3 +54,9 @@ name = "missing_file"
 cell = "diffpair_s"
 edit = "missing"
 says = "no such file"
+
+[[case]]
+name = "cap_dummy_unit_removed"
+cell = "caparray_s"
+edit = "dummy_unit"
+says = "dummy ring broken"

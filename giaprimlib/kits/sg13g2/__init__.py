@@ -1,5 +1,7 @@
 # SG13G2 technology package
 
+import math
+
 import numpy as np
 
 from giaprimlib import DesignError
@@ -38,17 +40,37 @@ class Sg13g2(Kit):
         ("Metal4", "drawing"): (50, 0),
         ("Metal4", "pin"): (50, 2),
         ("Metal4", "label"): (50, 25),
+        ("Via4", "drawing"): (66, 0),
+        ("Metal5", "drawing"): (67, 0),
+        ("Metal5", "pin"): (67, 2),
+        ("Metal5", "label"): (67, 25),
+        ("MIM", "drawing"): (36, 0),
+        ("Vmim", "drawing"): (129, 0),
+        ("TopVia1", "drawing"): (125, 0),
+        ("TopMetal1", "drawing"): (126, 0),
+        ("TopMetal1", "pin"): (126, 2),
+        ("TopMetal1", "label"): (126, 25),
         ("boundary", "drawing"): (189, 0),
     }
+
+    mim_model = "cap_cmim"
+
+    # MIM array layers: plate and top metal, the buses and joins of each plate and the plate cut
+    mim_layers = {"mim": "MIM", "plate": "Metal5", "top": "TopMetal1", "plate_cut": "Vmim",
+                  "top_bus": "Metal5", "bottom_bus": "Metal4", "top_join": "TopMetal1", "bottom_join": "Metal3"}
+    metal_stack = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
     strip_layer = "Metal1"
     rail_layer = "Metal2"
     body_layer = "Metal1"
     well_layer = "NWell"
-    metals = METALS
+    metals = (*METALS, "Metal5", "TopMetal1")
     mos_layers = {"diff": "Activ", "poly": "GatPoly", "contact": "Cont"}
     ring_layers = ("Activ", "Metal1")
-    check_layers = {"diff": "Activ", "tap": "Activ", "poly": "GatPoly", "stack": ("Cont", "Metal1", "Via1", "Metal2")}
+    check_layers = {"diff": "Activ", "tap": "Activ", "poly": "GatPoly",
+                    "stack": ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+                              "Metal5", "TopVia1", "TopMetal1"),
+                    "mim": ("MIM", "Vmim", "TopMetal1"), "plate": "Metal5"}
 
     def __init__(self):
         self.mfg_grid = round(rule("grid"))
@@ -160,6 +182,37 @@ class Sg13g2(Kit):
             return elements, {}, np.array([[-half, -half], [half, half]])
 
         return self.template(f"via_{lower}", lambda params: np.array([[-half, -half], [half, half]]), draw)
+
+    def metal_rules(self, layer):
+        """Width, space and area (nm, nm2) of a routing metal."""
+        if layer == "Metal1":
+            return rule("M1.a"), rule("M1.b"), rule("M1.d") * 1000
+        if layer == "TopMetal1":
+            return rule("TM1.a"), rule("TM1.b"), 0
+        return rule("Mn.a"), rule("Mn.e"), rule("Mn.d") * 1000
+
+    def cut_rules(self, lower, upper):
+        """Cut layer, size, space and the enclosures by the lower and upper metal (nm) between two metals."""
+        stack = self.metal_stack
+        if lower not in stack or stack.index(upper) != stack.index(lower) + 1:
+            raise DesignError(f"no cut between {lower} and {upper} on sg13g2")
+        if upper == "TopMetal1":
+            return "TopVia1", rule("TV1.a"), rule("TV1.b"), rule("TV1.c"), rule("TV1.d")
+        if lower == "Metal1":
+            return "Via1", rule("V1.a"), rule("V1.b"), rule("V1.c1"), rule("Vn.c1")
+        return f"Via{stack.index(upper)}", rule("Vn.a"), rule("Vn.b"), rule("Vn.c1"), rule("Vn.c1")
+
+    def mim_rules(self):
+        """MIM unit numbers (nm): least side, plate enclosure, plate cut size, space and enclosure by the MIM,
+        and the space that separates two plates."""
+        # A side of MIM.a alone gives 1.2996 um2, under MIM.f
+        side = max(rule("Mim.a"), snap_up(math.ceil((rule("Mim.f") * 1000) ** 0.5), self.mfg_grid))
+
+        # The kit's own MIM spaces its plate cuts at twice TV1.b
+        return {"side": side, "plate_enclosure": rule("Mim.c"), "cut": rule("TV1.a"),
+                "cut_space": 2 * rule("TV1.b"), "cut_enclosure": rule("Mim.d"), "top_enclosure": rule("TV1.d"),
+                "plate_space": rule("Mim.b"), "mim_space": rule("Mim.b"), "bus_to_plate": rule("Mn.e"),
+                "top_to_mim": rule("Mim.e")}
 
     def strap(self, x, rail, top):
         """The strips are Metal1 already, so a strip needs no strap."""

@@ -40,8 +40,20 @@ class Sky130(Kit):
         ("met3", "drawing"): (70, 20),
         ("met3", "pin"): (70, 16),
         ("met3", "label"): (70, 5),
+        ("via3", "drawing"): (70, 44),
+        ("met4", "drawing"): (71, 20),
+        ("met4", "pin"): (71, 16),
+        ("met4", "label"): (71, 5),
+        ("capm", "drawing"): (89, 44),
         ("boundary", "drawing"): (235, 4),
     }
+
+    mim_model = "sky130_fd_pr__cap_mim_m3_1"
+
+    # MIM array layers: plate and top metal, the buses and joins of each plate and the plate cut
+    mim_layers = {"mim": "capm", "plate": "met3", "top": "met4", "plate_cut": "via3",
+                  "top_bus": "met3", "bottom_bus": "met4", "top_join": "met4", "bottom_join": "met3"}
+    metal_stack = ("met1", "met2", "met3", "met4")
 
     # Routing widths and the pitch of horizontal met1 tracks
     li1_width = 170
@@ -55,11 +67,12 @@ class Sky130(Kit):
     well_layer = "nwell"
     well_margin = 180
     rail_pitch = met1_pitch
-    metals = ("li1", "met1", "met2", "met3")
+    metals = ("li1", "met1", "met2", "met3", "met4")
     mos_layers = {"diff": "diff", "poly": "poly", "contact": "licon"}
     ring_layers = ("tap", "li1", "met1")
     check_layers = {"diff": "diff", "tap": "tap", "poly": "poly",
-                    "stack": ("licon", "li1", "mcon", "met1", "via", "met2")}
+                    "stack": ("licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"),
+                    "mim": ("capm", "via3", "met4"), "plate": "met3"}
 
     def __init__(self):
         self.licon = rule("licon.size")
@@ -165,6 +178,29 @@ class Sky130(Kit):
             return elements, {}, np.array([[-half, -half], [half, half]])
 
         return self.template(f"via_{lower}", lambda params: np.array([[-half, -half], [half, half]]), draw)
+
+    def metal_rules(self, layer):
+        """Width, space and area (nm, nm2) of a routing metal."""
+        return {"met1": (rule("m1.1"), rule("m1.2"), 83000), "met2": (rule("m2.1"), rule("m2.2"), rule("met2.6")),
+                "met3": (rule("m3.1"), rule("m3.2"), rule("met3.6")),
+                "met4": (rule("m4.1"), rule("m4.2"), rule("met4.4a"))}[layer]
+
+    def cut_rules(self, lower, upper):
+        """Cut layer, size, space and the enclosures by the lower and upper metal (nm) between two metals."""
+        table = {("met1", "met2"): ("via", rule("via.1a_a"), rule("via.2"), rule("via.5a"), rule("m2.5")),
+                 ("met2", "met3"): ("via2", rule("via2.1a_a"), rule("via2.2"), rule("via2.5"), rule("m3.4")),
+                 ("met3", "met4"): ("via3", rule("via3.1_a"), rule("via3.2"), rule("via3.5"), rule("m4.3"))}
+        if (lower, upper) not in table:
+            raise DesignError(f"no cut between {lower} and {upper} on sky130")
+        return table[(lower, upper)]
+
+    def mim_rules(self):
+        """MIM unit numbers (nm): least side, plate enclosure, plate cut size, space and enclosure by the MIM,
+        and the space that separates two plates."""
+        return {"side": rule("capm.1"), "plate_enclosure": rule("capm.3"), "cut": rule("via3.1_a"),
+                "cut_space": rule("via3.2"), "cut_enclosure": rule("capm.4"), "top_enclosure": rule("via3.5"),
+                "plate_space": rule("capm.2b"), "mim_space": rule("capm.2a"), "bus_to_plate": rule("capm.2b_a"),
+                "top_to_mim": 0}
 
     def strap(self, x, rail, top):
         """met1 over a li1 strip from its rail via at y = rail up to top, with mcons along it."""

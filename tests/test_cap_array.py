@@ -1,0 +1,122 @@
+# Unit-capacitor array on both kits
+
+import json
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from giaprimlib import DesignError
+from giaprimlib.cells import CAP_SIDES, CAPARRAY_SIZES, capacitors, catalogue
+from giaprimlib.kits import KITS, load_kit
+from giaprimlib.layout.export import write_gds
+from giaprimlib.netlist.render import render
+from giaprimlib.primitives import cap_array
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def units_of(tmp_path, kit, name):
+    """Centres (nm) of the MIM units of the written cell, sorted by row then column."""
+    layout, _ = catalogue(kit)[name]
+    path = tmp_path / f"{name}.gds"
+    write_gds(layout(kit), kit, path, cellname=name)
+    result = kdb.Layout()
+    result.read(str(path))
+    mim = kdb.Region(result.top_cell().begin_shapes_rec(result.find_layer(*kit.layer(kit.mim_layers["mim"]))))
+    return sorted(((polygon.bbox().center().y, polygon.bbox().center().x) for polygon in mim.merged().each()))
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("name", sorted(CAPARRAY_SIZES))
+def test_units_dummies_and_centroid(tmp_path, kit_name, name):
+    kit = load_kit(kit_name)
+    caps = capacitors(kit, name)
+    print(f"counting units and centroids of {kit_name} {name}")
+    grid = cap_array.placement(caps)
+    centres = units_of(tmp_path, kit, name)
+    rows, columns = len(grid), len(grid[0])
+    assert len(centres) == rows * columns
+
+    # Every unit of the outer ring is a dummy, and each capacitor has its units
+    ring = grid[0] + grid[-1] + [line[0] for line in grid] + [line[-1] for line in grid]
+    assert set(ring) == {cap_array.DUMMY}
+    flat = [net for line in grid for net in line]
+    for cap, units in caps:
+        assert flat.count(cap) == units, cap
+
+    # Map the grid onto the drawn units and take each centroid, within a column and a row pitch of the centre
+    ys = sorted({y for y, _ in centres})
+    xs = sorted({x for _, x in centres})
+    pitch = ((xs[-1] - xs[0]) / (columns - 1), (ys[-1] - ys[0]) / (rows - 1))
+    middle = ((xs[0] + xs[-1]) / 2, (ys[0] + ys[-1]) / 2)
+    for cap, _ in caps:
+        places = [(xs[column], ys[row]) for row in range(rows) for column in range(columns) if grid[row][column] == cap]
+        x = sum(place[0] for place in places) / len(places)
+        y = sum(place[1] for place in places) / len(places)
+        assert abs(x - middle[0]) <= pitch[0] and abs(y - middle[1]) <= pitch[1], cap
+
+
+def test_caparray_m_schematic_against_written_numbers():
+    kit = load_kit("sky130")
+    print("rendering caparray_m on sky130")
+    text = render("caparray_m", kit, cap_array.schematic(kit, capacitors(kit, "caparray_m"), 6000))
+    lines = text.splitlines()
+    assert lines[1] == (".subckt caparray_m TOP_C0 TOP_C1 TOP_C2 TOP_C4 TOP_C8 TOP_C16 "
+                        "BOT_C0 BOT_C1 BOT_C2 BOT_C4 BOT_C8 BOT_C16 B")
+    devices = [line.split() for line in lines if line.startswith("X")]
+    counts = {}
+    for device in devices:
+        counts[(device[1], device[2])] = counts.get((device[1], device[2]), 0) + 1
+        assert device[3:] == ["sky130_fd_pr__cap_mim_m3_1", "W=6", "L=6"]
+    assert counts == {("TOP_C0", "BOT_C0"): 22, ("TOP_C1", "BOT_C1"): 1, ("TOP_C2", "BOT_C2"): 2,
+                      ("TOP_C4", "BOT_C4"): 4, ("TOP_C8", "BOT_C8"): 8, ("TOP_C16", "BOT_C16"): 16,
+                      ("B", "B"): 47}
+
+
+@pytest.mark.parametrize("kit_name, caps, side, message", [
+    ("sky130", [("A", 4), ("B", 4)], 995, "under the sky130 minimum MIM size of 1000 nm"),
+    ("sg13g2", [("A", 4), ("B", 4)], 1140, "under the sg13g2 minimum MIM size of 1145 nm"),
+    ("sg13g2", [("A", 4), ("B", 4)], 6002, "off the 5 nm grid"),
+    ("sky130", [("A", 1), ("B", 3), ("C", 5)], 6000, "cannot be common-centroid"),
+    ("sky130", [("A", 0), ("B", 4)], 6000, "positive whole number"),
+    ("sky130", [("A", 4), ("B", 4)], 1200, "no room for both plate stubs"),
+])
+def test_cap_array_refuses(kit_name, caps, side, message):
+    print(f"asking {kit_name} for {caps} at a side of {side} nm")
+    with pytest.raises(DesignError, match=message):
+        cap_array.generate(load_kit(kit_name), caps, side)
+
+
+def test_cap_array_refuses_nokit():
+    print("asking for the kit nokit")
+    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
+        load_kit("nokit")
+
+
+def unit_capacitance(kit_name, corner="typ"):
+    """Hand value (fF) of one unit from the kit table's capacitance per area and per perimeter."""
+    table = json.loads((ROOT / "giaprimlib" / "sizing" / "kitdata" / f"{kit_name}.json").read_text())["capacitor"]
+    side = CAP_SIDES[kit_name] / 1000
+    return table[corner]["area_ff_um2"] * side ** 2 + table[corner]["perimeter_ff_um"] * 4 * side
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("kit_name", KITS)
+def test_bench_against_hand_calculation(kit_name):
+    print(f"running caparray_c on the extracted {kit_name} caparray_s at tt")
+    result = subprocess.run(["signoff", "sim", f"signoff/primitives_{kit_name}.toml", "caparray_c", "--corner", "tt"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith("caparray_c tt:"))
+    figures = {name.strip(): float(value) for name, value in
+               (item.split("=") for item in line.split(":", 1)[1].split(","))}
+    hand = 4 * unit_capacitance(kit_name)
+    print(f"{kit_name}: A {figures['ca_ff']:.1f} fF, B {figures['cb_ff']:.1f} fF, hand {hand:.1f} fF; "
+          f"top plate sees {figures['top_extra_ff']:.1f} fF more, bottom plate {figures['bottom_extra_ff']:.1f} fF")
+
+    # Within 10% of the hand value, and the bottom plate carries more parasitic than the top
+    for value in (figures["ca_ff"], figures["cb_ff"]):
+        assert abs(value / hand - 1) <= 0.10
+    assert figures["top_extra_ff"] < figures["bottom_extra_ff"]

@@ -30,7 +30,7 @@ Each signoff log is kept in `build/signoff-NAME.txt`. The last line of a run is 
 
 ## Primitives and what is signed off
 
-The diff pair, mirror and guard ring generators are written once against laygo2 and drawn on both kits from each kit's own rules. The sizes are the same on both kits.
+The diff pair, mirror, cap array and guard ring generators are written once against laygo2 and drawn on both kits from each kit's own rules. The sizes are the same on both kits.
 
 | cell | what it holds | signed off |
 |---|---|---|
@@ -39,9 +39,14 @@ The diff pair, mirror and guard ring generators are written once against laygo2 
 | `mirror_s_ring` | NMOS 1:1 mirror for bias copies, W 1 um, L 1 um, 4 fingers per device (R O O R in two-finger units), in a substrate ring | yes |
 | `mirror_m_ring` | NMOS 1:4 mirror for the OTA bias at a 10 uA reference, W 2 um, L 1 um, 2 fingers for the reference and 8 for the output (O O R O O) | yes |
 | `mirror_l_ring` | PMOS reference plus four 1:1 outputs, the DAC's source pattern at about 1 uA, W 1 um, L 4 um, 4 fingers per device (D4 D3 D2 D1 R R D1 D2 D3 D4), in an n-well ring | yes |
+| `caparray_s` | two capacitors of 4 units (A, B) | yes |
+| `caparray_m` | C1 of the sizing: a base of 22 units (SKY130) or 17 units (SG13G2) and five binary trim groups of 1, 2, 4, 8 and 16 units, the trim switches left for the block | yes |
+| `caparray_l` | two capacitors of 32 units (A, B) | yes |
 | `guardring_s`, `guardring_m`, `guardring_l` | a lone ring around 5 by 5, 15 by 8 and 30 by 15 um | no |
 
 signoff's LVS refuses a cell whose schematic holds no device, and a lone ring holds none. Each ring size is therefore signed off around the pair of the same size. The lone rings are still built, because the ring tests and the layout check's tests use them.
+
+The cap arrays use one unit per kit, the unit of C1 in the sizing: a square MIM of 6.00 um (cap_mim_m3_1, 75.6 fF) on SKY130 and of 11.45 um (cap_cmim, 198.5 fF) on SG13G2, from the kit table's capacitance per area and per perimeter. The units sit in mirrored row pairs with a ring of dummy units, whose plates are tied to the guard ring. Each capacitor's units are placed in pairs mirrored through the array's centre, and at most two capacitors with an odd unit count can share the central pair. Every unit has the same stubs: the top plate runs into the channel inside its row pair and the bottom plate into the channel between pairs, where each capacitor has one bus. A dummy bus at each edge of every channel shields the capacitor buses from the plates. The top buses are joined at the left edge and the bottom buses at the right edge.
 
 Every mirror is one row of two-finger units laid out as a palindrome, so each device's centroid is the row's centre. When more than one device has an odd number of units, the reference's finger count must be doubled, and the generator says so. No ratio needs two rows.
 
@@ -51,10 +56,12 @@ Every mirror is one row of two-finger units laid out as a palindrome, so each de
 |---|---|---|
 | `diffpair_m_current` | 39 to 245 uA (SKY130), 74 to 496 uA (SG13G2) | the square-law estimate of each corner from the kit table (`giaprimlib/sizing/squarelaw.py`), 25% either side |
 | `diffpair_m_imbalance` | 0.4% (SKY130), 0.2% (SG13G2) | 1.5 times the worst reading of the drawn pair, extracted with wire resistance |
+| `caparray_s_ratio` | 0.995 to 1.005 | capacitance of B over A in `caparray_s`, top plate driven and bottom plate held, at 1 MHz |
+| `caparray_s_a_value`, `caparray_s_b_value` | 261 to 369 fF (SKY130), 715 to 925 fF (SG13G2) | four units from the kit's low-cap corner to its high-cap corner, with 6% more above for the wiring |
 | `mirror_m_ratio` | 3.96 to 4.04 | 1% of the design ratio of `mirror_m_ring`, with the output drain at the reference drain voltage and wire resistance |
 | `CELL_area` | drawn area plus 10% | the drawing |
 
-The fault `diffpair_source_strap_cut` cuts one source strip of the pair to a single contact in a copy, and the imbalance row must fail on it. The fault `guard_ring_gap` cuts 0.4 um out of the bottom side of the ring of `diffpair_m_ring` in a copy of the built GDS, and the layout check must say "guard ring open".
+The fault `diffpair_source_strap_cut` cuts one source strip of the pair to a single contact in a copy, and the imbalance row must fail on it. The fault `cap_array_spacing` cuts the gap between neighbouring unit plates to a quarter of the kit's rule in a copy, and drc must fail. The fault `guard_ring_gap` cuts 0.4 um out of the bottom side of the ring of `diffpair_m_ring` in a copy of the built GDS, and the layout check must say "guard ring open".
 
 ## Layout check
 
@@ -62,7 +69,7 @@ Extraction cannot see a guard ring with a gap or a row without its dummies, so `
 
     python -m giaprimlib.layout.check KIT GDS...
 
-It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair or mirror cell must hold a row, and a cell named `*_ring` or `guardring_*` a ring. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
+It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair or mirror cell must hold a row, and a cell named `*_ring`, `guardring_*` or `caparray_*` a ring. In a cap array every unit of the outer ring of the grid must be present, with both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
 
 ## Sizing and the behavioural model
 
