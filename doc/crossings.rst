@@ -67,3 +67,26 @@ Cap array
      - 0.9994 to 0.9995
      - 719.2 to 877.3
      - 0.995 to 1.005 and 715 to 925, met
+
+Resistor array and switch quad
+------------------------------
+
+``signoff sim signoff/primitives_sky130.toml resarray_r --at vdd=1.62,1.98 --at temp=-40,85``, the same for ``switchquad_ron``, and both on ``primitives_sg13g2.toml`` with ``--at vdd=1.08,1.32``, run at the commit that added them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - resarray_s values (kOhm)
+     - switchquad_m_ron (Ohm)
+     - switchquad_m_path_difference (%)
+   * - SKY130
+     - 339.75 to 459.7, met
+     - 987 to 54,741, missed at ss with -40 C and 1.62 V (two crossings past 14,000)
+     - 0.054 to 3.09, met
+   * - SG13G2
+     - 131.35 to 290.56, met
+     - 789 to 22,800, missed at ss with -40 C and 1.08 V (past 8,000)
+     - 0.0085 to 0.21, met
+
+The resistor ratio read 1 at every crossing on both kits. The NMOS switch at VCM has too little overdrive at a cold slow corner with the lowest supply, and only a complementary quad mends that. The case is listed in ``signoff/pending``.

@@ -71,7 +71,7 @@ Plan of the loop and budgets
    * - A symmetric resonator T network (125 kOhm arms, 500 Ohm shunt) loads integrator 1's summing node with about one arm, which raises OTA1's noise gain to 3 and adds twice R1's noise, about 67.5 dB SNDR at 27 C. A noise replica without the T network reported about 70 dB.
      - Major
      - The T network has an arm of 40 units (8 R1) at the summing node and the division at integrator 2's side, so OTA1's noise gain is 1.122 and the arm's entry is about -94 dB. The sndr bench's noise replica must hold the T network with its far end at VCM.
-     - ``tests/test_sizing.py`` (the arm against R1, the noise gain, the T network against nodal analysis). The noise replica is not built yet and its rule is in ``design/dsm.yaml`` and ``signoff/pending``.
+     - ``tests/test_sizing.py`` (the arm against R1, the noise gain, the T network against nodal analysis), and ``resarray_l``, which draws the T network (40, 13 and 1 units) and passes drc and lvs in both primitives configurations, with ``tests/test_res_array.py::test_t_network_nodes``. The noise replica is not built yet and its rule is in ``design/dsm.yaml`` and ``signoff/pending``.
    * - An unbuffered replica capacitor of about 1 pF on a pin is halved in voltage by 1 pF of probe or pad, which reads as RC twice nominal and leads a user to the smallest capacitance, where a typical die overloads.
      - Major
      - The replica is read on chip by a trim comparator, and RCFLAG has its own output inverter and is loaded with 1 pF in every bench.
@@ -202,3 +202,11 @@ Cases found while the primitives were signed off on both kits.
      - Minor
      - ``caparray_m`` follows the sizing: the base and five groups of 1, 2, 4, 8 and 16 units.
      - ``tests/test_cap_array.py::test_caparray_m_schematic_against_written_numbers``.
+   * - The switch quad is NMOS only. At VCM and the configuration's corners it reads at most 9.2 kOhm (SKY130) and 5.3 kOhm (SG13G2), but at ss with -40 C and the lowest supply it reads 54.7 kOhm and 22.8 kOhm, past its row.
+     - Major
+     - None yet. The quad must become complementary before the DAC or the chopper uses it at VCM. The case is listed in ``signoff/pending``.
+     - The switchquad_ron bench at the crossings (Runs at the crossings, section Resistor array and switch quad).
+   * - A first xhigh_po head contact was drawn from a rule name that Magic's technology file also uses for an area, so it ran 700 um long, and Magic stalled reading the GDS.
+     - Minor
+     - The head contact is derived from the kit's own sums (licon.1c + li.5, licon.1b + 2 li.5), and the xhigh_po strips use URPM, which Magic reads as xhigh_po (RPM reads as high_po).
+     - drc and lvs of the three resistor arrays on SKY130.

@@ -6,7 +6,7 @@ from laygo2.object.physical import VirtualInstance
 
 from giaprimlib.kits.base import rect
 from giaprimlib.layout.export import flatten
-from giaprimlib.primitives import cap_array, diffpair, guardring, mirror
+from giaprimlib.primitives import cap_array, diffpair, guardring, mirror, res_array, switch_quad
 
 # Sizes in nm, the same on both kits; fingers are per device
 DIFFPAIR_SIZES = {
@@ -23,6 +23,18 @@ MIRROR_SIZES = {
     "mirror_s": {"kind": "n", "w": 1000, "l": 1000, "ratio": (1, 1), "fingers": 4},
     "mirror_m": {"kind": "n", "w": 2000, "l": 1000, "ratio": (1, 4), "fingers": 2},
     "mirror_l": {"kind": "p", "w": 1000, "l": 4000, "ratio": (1, 1, 1, 1, 1), "fingers": 4},
+}
+SWITCHQUAD_SIZES = {
+    "switchquad_s": {"kind": "n", "w": 1000, "l": 150, "fingers": 1},
+    "switchquad_m": {"kind": "n", "w": 2000, "l": 150, "fingers": 2},
+    "switchquad_l": {"kind": "n", "w": 4000, "l": 150, "fingers": 4},
+}
+# Unit length (nm) of the sizing's unit resistor, and the resistors of each array as (name, units, ends)
+RES_LENGTHS = {"sky130": 13585, "sg13g2": 15345}
+RESARRAY_SIZES = {
+    "resarray_s": [("A", 4, "A1", "A2"), ("B", 4, "B1", "B2")],
+    "resarray_m": [("RP", 5, "P1", "P2"), ("RN", 5, "N1", "N2")],
+    "resarray_l": [("ARM", 40, "IN", "T"), ("SER", 13, "T", "OUT"), ("SH", 1, "T", "VCM")],
 }
 # Unit side (nm) of C1's unit on each kit, and the capacitors of each array by units
 CAP_SIDES = {"sky130": 6000, "sg13g2": 11450}
@@ -41,7 +53,7 @@ def extent(design):
     return boxes[:, 0, :].min(axis=0), boxes[:, 1, :].max(axis=0)
 
 
-def in_ring(kit, name, pair, kind):
+def in_ring(kit, name, pair, kind, body="B"):
     """The content inside a guard ring of its body's type, its body tap strapped to the ring."""
     low, high = extent(pair)
     grid = kit.mfg_grid
@@ -65,7 +77,7 @@ def in_ring(kit, name, pair, kind):
         design.append(pin)
 
     # Strap the body tap to the top of the ring
-    body = pair.pins["B"].xy
+    body = pair.pins[body].xy
     x0 = int(body[0][0]) + 200
     top = height + kit.tap_height(ring) // 2
     design.append(rect(kit.body_layer, x0, int(body[0][1]), x0 + 400, top))
@@ -90,6 +102,14 @@ def catalogue(kit):
         name = f"{size}_ring"
         cells[name] = (lambda k, n=name, v=values: in_ring(k, n, mirror.generate(k, name=f"{n}_row", **v), v["kind"]),
                        lambda k, v=values: mirror.schematic(k, **v))
+    for name, values in SWITCHQUAD_SIZES.items():
+        cells[name] = (lambda k, n=name, v=values: in_ring(k, n, switch_quad.generate(k, name=f"{n}_row", **v),
+                                                           v["kind"], body="VB"),
+                       lambda k, v=values: switch_quad.schematic(k, **v))
+    for name, values in RESARRAY_SIZES.items():
+        cells[name] = (lambda k, n=name, v=values: in_ring(k, n, res_array.generate(k, v, RES_LENGTHS[k.name],
+                                                                                     name=f"{n}_array"), "n"),
+                       lambda k, v=values: res_array.schematic(k, v, RES_LENGTHS[k.name]))
     for name in CAPARRAY_SIZES:
         cells[name] = (lambda k, n=name: in_ring(k, n, cap_array.generate(k, capacitors(k, n), CAP_SIDES[k.name],
                                                                           name=f"{n}_array"), "n"),

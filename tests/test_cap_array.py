@@ -4,28 +4,22 @@ import json
 import subprocess
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from giaprimlib import DesignError
-from giaprimlib.cells import CAP_SIDES, CAPARRAY_SIZES, capacitors, catalogue
+from giaprimlib.cells import CAP_SIDES, CAPARRAY_SIZES, capacitors
 from giaprimlib.kits import KITS, load_kit
-from giaprimlib.layout.export import write_gds
 from giaprimlib.netlist.render import render
 from giaprimlib.primitives import cap_array
+from layouts import merged, written
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def units_of(tmp_path, kit, name):
     """Centres (nm) of the MIM units of the written cell, sorted by row then column."""
-    layout, _ = catalogue(kit)[name]
-    path = tmp_path / f"{name}.gds"
-    write_gds(layout(kit), kit, path, cellname=name)
-    result = kdb.Layout()
-    result.read(str(path))
-    mim = kdb.Region(result.top_cell().begin_shapes_rec(result.find_layer(*kit.layer(kit.mim_layers["mim"]))))
-    return sorted(((polygon.bbox().center().y, polygon.bbox().center().x) for polygon in mim.merged().each()))
+    mim = merged(written(tmp_path, kit, name), kit, kit.mim_layers["mim"])
+    return sorted(((polygon.bbox().center().y, polygon.bbox().center().x) for polygon in mim.each()))
 
 
 @pytest.mark.parametrize("kit_name", KITS)

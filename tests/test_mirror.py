@@ -3,30 +3,23 @@
 import subprocess
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from giaprimlib import DesignError
-from giaprimlib.cells import MIRROR_SIZES, catalogue
+from giaprimlib.cells import MIRROR_SIZES
 from giaprimlib.kits import KITS, load_kit
-from giaprimlib.layout.export import write_gds
 from giaprimlib.netlist.render import render
 from giaprimlib.primitives import mirror
+from layouts import merged, written
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def gates_of(tmp_path, kit, name):
     """Centres (nm) of the gates over diffusion, left to right, in the written cell."""
-    layout, _ = catalogue(kit)[name]
-    path = tmp_path / f"{name}.gds"
-    write_gds(layout(kit), kit, path, cellname=name)
-    result = kdb.Layout()
-    result.read(str(path))
-    cell = result.top_cell()
+    layout = written(tmp_path, kit, name)
     names = kit.check_layers
-    poly = kdb.Region(cell.begin_shapes_rec(result.find_layer(*kit.layer(names["poly"]))))
-    diff = kdb.Region(cell.begin_shapes_rec(result.find_layer(*kit.layer(names["diff"]))))
+    poly, diff = merged(layout, kit, names["poly"]), merged(layout, kit, names["diff"])
     return sorted(gate.bbox().center().x for gate in (poly & diff.interacting(poly)).merged().each())
 
 

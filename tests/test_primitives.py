@@ -3,29 +3,22 @@
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from giaprimlib import DesignError
-from giaprimlib.cells import CAPARRAY_SIZES, DIFFPAIR_SIZES, GUARDRING_SIZES, MIRROR_SIZES, catalogue, signed_off
+from giaprimlib.cells import (CAPARRAY_SIZES, DIFFPAIR_SIZES, GUARDRING_SIZES, MIRROR_SIZES, RESARRAY_SIZES,
+                             SWITCHQUAD_SIZES, catalogue, signed_off)
 from giaprimlib.kits import KITS, load_kit
-from giaprimlib.layout.export import write_gds
 from giaprimlib.netlist.render import render
 from giaprimlib.primitives import diffpair, guardring
+from layouts import written
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = [(kit, name) for kit in KITS for name in catalogue(load_kit(kit))]
-
-
-def written(tmp_path, kit, name, cells=None):
-    layout, _ = (cells or catalogue(kit))[name]
-    path = tmp_path / f"{kit.name}_{name}.gds"
-    write_gds(layout(kit), kit, path, cellname=name)
-    result = kdb.Layout()
-    result.read(str(path))
-    return result
 
 
 def region(layout, kit, layer, purpose="drawing"):
@@ -161,11 +154,10 @@ def test_lone_rings_leave_the_signoff_list(kit_name):
     kit = load_kit(kit_name)
     print(f"reading the signoff list of {kit_name}")
     expected = sorted([*DIFFPAIR_SIZES, *(f"{size}_ring" for size in [*DIFFPAIR_SIZES, *MIRROR_SIZES]),
-                       *CAPARRAY_SIZES])
+                       *CAPARRAY_SIZES, *RESARRAY_SIZES, *SWITCHQUAD_SIZES])
     assert sorted(signed_off(kit)) == expected
-    config = (ROOT / "signoff" / f"primitives_{kit_name}.toml").read_text()
-    listed = config.split("cells = [", 1)[1].split("]", 1)[0]
-    assert sorted(cell.strip(' "') for cell in listed.split(",")) == expected
+    config = tomllib.loads((ROOT / "signoff" / f"primitives_{kit_name}.toml").read_text())
+    assert sorted(config["library"]["cells"]) == expected
 
 
 @pytest.mark.parametrize("kit_name, arguments, message", [

@@ -10,8 +10,8 @@ from giaprimlib import DesignError
 from giaprimlib.kits import load_kit
 
 # Cell families and what each must hold
-NEEDS_ROW = ("diffpair", "mirror")
-NEEDS_RING = ("guardring", "caparray")
+NEEDS_ROW = ("diffpair", "mirror", "switchquad")
+NEEDS_RING = ("guardring", "caparray", "resarray", "switchquad")
 NEEDS_UNITS = ("caparray",)
 
 

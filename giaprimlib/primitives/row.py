@@ -7,12 +7,13 @@ from laygo2.object.physical import Pin
 from giaprimlib.kits.base import rect
 
 
-def generate(kit, name, kind, w, l, gates, strips, below, above):
+def generate(kit, name, kind, w, l, gates, strips, below, above, body_net="B", strap=True):
     """A row of fingers with its rails and body tap.
 
     gates holds (label, net) for each finger or None for a dummy, strips the net of each strip.
     The strip rails run below the row in the order of below, the first being the source, and
-    the gate rails above it in the order of above. Dummies are tied to the body tap.
+    the gate rails above it in the order of above. Dummies are tied to the body tap, whose port is
+    body_net. With strap, the strips of the first strip rail are strapped in rail metal.
     """
     design = Design(name=name)
     mos = kit.mos_template().generate(name="row", params={"type": kind, "w": w, "l": l, "nf": len(gates)})
@@ -46,7 +47,7 @@ def generate(kit, name, kind, w, l, gates, strips, below, above):
     for x, net in zip(geo["strips"], strips):
         connect(x, middle, net)
         used.setdefault(net, []).append(x)
-        if net == below[0]:
+        if strap and net == below[0]:
             for shape in kit.strap(x, rails[net], geo["strip_span"][1]):
                 design.append(shape)
 
@@ -70,20 +71,20 @@ def generate(kit, name, kind, w, l, gates, strips, below, above):
     # Body tap along the top
     tap = kit.tap_template().generate(name="tap", params={"type": body, "length": geo["length"]})
     design.place(inst=tap, grid=kit.placement_grid(), mn=[0, tap_bottom // kit.mfg_grid])
-    design.append(Pin(xy=tap.pins["B"].xy, layer=[kit.body_layer, "pin"], netname="B", name="B"))
+    design.append(Pin(xy=tap.pins["B"].xy, layer=[kit.body_layer, "pin"], netname=body_net, name=body_net))
     if kind == "p":
         well = kit.well_margin
         design.append(rect(kit.well_layer, -well, -well, geo["length"] + well, tap_bottom + tap_height + well))
     return design
 
 
-def devices(gates, strips):
+def devices(gates, strips, body_net="B"):
     """Each finger as (name, drain, gate, source, body), the dummies shorted to the body."""
     found = []
     for index, gate in enumerate(gates):
         left, right = strips[index], strips[index + 1]
         if gate is None:
-            found.append((f"XD_{index}", left, "B", right, "B"))
+            found.append((f"XD_{index}", left, body_net, right, body_net))
         else:
-            found.append((f"X{gate[0]}_{index}", left, gate[1], right, "B"))
+            found.append((f"X{gate[0]}_{index}", left, gate[1], right, body_net))
     return found

@@ -50,6 +50,9 @@ class Sg13g2(Kit):
         ("TopMetal1", "drawing"): (126, 0),
         ("TopMetal1", "pin"): (126, 2),
         ("TopMetal1", "label"): (126, 25),
+        ("SalBlock", "drawing"): (28, 0),
+        ("EXTBlock", "drawing"): (111, 0),
+        ("PolyRes", "drawing"): (128, 0),
         ("boundary", "drawing"): (189, 0),
     }
 
@@ -213,6 +216,51 @@ class Sg13g2(Kit):
                 "cut_space": 2 * rule("TV1.b"), "cut_enclosure": rule("Mim.d"), "top_enclosure": rule("TV1.d"),
                 "plate_space": rule("Mim.b"), "mim_space": rule("Mim.b"), "bus_to_plate": rule("Mn.e"),
                 "top_to_mim": rule("Mim.e")}
+
+    # Unit resistor: rhigh at its least width, one contact in each head because Rhi.d holds every head
+    # contact at exactly its distance from the SalBlock
+    res_model = "rhigh"
+
+    @property
+    def res_width(self):
+        return rule("Rhi.a")
+
+    def res_rules(self):
+        """Strip pitch, head length and the least body length (nm) of the unit resistor."""
+        head = rule("Cnt.d") + self.contact + rule("Rhi.d")
+        pitch = snap_up(self.res_width + max(rule("Sal.b"), rule("Gat.b"), 2 * rule("Sal.d")), 10)
+        return {"pitch": max(pitch, 1000), "head": head, "least": rule("Rhi.f")}
+
+    def res_unit(self, length):
+        """Shapes of one strip centred on x = 0 from y = 0, and its two head pads (bottom, top)."""
+        head = self.res_rules()["head"]
+        half = self.res_width // 2
+        cut = self.contact // 2
+        top = 2 * head + length
+        shapes = [rect("GatPoly", -half, 0, half, top), rect("PolyRes", -half, head, half, head + length)]
+        pads = []
+        for start, sign in ((0, 1), (top, -1)):
+            first = start + sign * rule("Cnt.d")
+            places = [first]
+            for place in places:
+                low = min(place, place + sign * self.contact)
+                shapes.append(rect("Cont", -cut, low, cut, low + self.contact))
+            ends = sorted((start + sign * (rule("Cnt.d") - rule("M1.c1")),
+                           places[-1] + sign * (self.contact + rule("M1.c1"))))
+            pad = rect("Metal1", -cut, ends[0], cut, ends[1])
+            shapes.append(pad)
+            pads.append(pad)
+        return shapes, pads
+
+    def res_cover(self, x0, y0, x1, y1):
+        head = self.res_rules()["head"]
+        margin = max(rule("Rhi.c"), rule("EXTB.a"))
+        shapes = [rect(layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin) for layer in ("pSD", "nSD", "EXTBlock")]
+        shapes.append(rect("SalBlock", x0 - rule("Sal.c"), y0 + head, x1 + rule("Sal.c"), y1 - head))
+        return shapes
+
+    def res_size(self, length):
+        return f"w={self.res_width / 1000:g}u l={length / 1000:g}u"
 
     def strap(self, x, rail, top):
         """The strips are Metal1 already, so a strip needs no strap."""

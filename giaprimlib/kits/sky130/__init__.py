@@ -45,6 +45,8 @@ class Sky130(Kit):
         ("met4", "pin"): (71, 16),
         ("met4", "label"): (71, 5),
         ("capm", "drawing"): (89, 44),
+        ("polyres", "drawing"): (66, 13),
+        ("urpm", "drawing"): (79, 20),
         ("boundary", "drawing"): (235, 4),
     }
 
@@ -90,7 +92,8 @@ class Sky130(Kit):
         self.check_size(w, l, nf)
         gap = self.licon + 2 * rule("licon.11")
         head = max(l, self.licon + 2 * rule("licon.8"))
-        pitch = snap_up(max(l + gap, head + rule("poly.2")), 2 * self.mfg_grid)
+        # Keep a gate pad clear of the li1 strip beside it, corner to corner
+        pitch = snap_up(max(l + gap, head + rule("poly.2"), 2 * (self.licon + rule("li.3"))), 2 * self.mfg_grid)
         if (pitch - l) % 10:
             pitch += self.mfg_grid
         first = self.licon // 2 + rule("licon.5a") + self.mfg_grid
@@ -201,6 +204,44 @@ class Sky130(Kit):
                 "cut_space": rule("via3.2"), "cut_enclosure": rule("capm.4"), "top_enclosure": rule("via3.5"),
                 "plate_space": rule("capm.2b"), "mim_space": rule("capm.2a"), "bus_to_plate": rule("capm.2b_a"),
                 "top_to_mim": 0}
+
+    # Unit resistor: xhigh_po at its narrowest model width, heads contacted to li1
+    res_model = "sky130_fd_pr__res_xhigh_po_0p35"
+    res_width = 350
+
+    def res_rules(self):
+        """Strip pitch, head length and the least body length (nm) of the unit resistor."""
+        pitch = snap_up(max(self.res_width + rule("poly.2"), self.res_width + rule("li.3"), 2 * self.li1_width + 2 * rule("li.3")), 10)
+        return {"pitch": max(pitch, 600), "head": rule("licon.1c+li.5"), "least": rule("poly.2")}
+
+    def res_unit(self, length):
+        """Shapes of one strip centred on x = 0 from y = 0, and its two head pads (bottom, top).
+
+        The model's length runs to the head contacts, li.5 into each head, so the body between the
+        heads is that much shorter.
+        """
+        head = rule("licon.1c+li.5")
+        half = self.res_width // 2
+        edge = rule("li.5")
+        cut, along = rule("licon.1b+2*li.5") - 2 * edge, head - 2 * edge
+        body = length - 2 * edge
+        top = 2 * head + body
+        shapes = [rect("poly", -half, 0, half, top),
+                  rect("polyres", -half, head - edge, half, head + body + edge)]
+        pads = []
+        for start in (0, head + body):
+            shapes.append(rect("licon", -cut // 2, start + edge, cut // 2, start + edge + along))
+            pad = rect("li1", -half, start, half, start + head)
+            shapes.append(pad)
+            pads.append(pad)
+        return shapes, pads
+
+    def res_cover(self, x0, y0, x1, y1):
+        margin = rule("rpm.3")
+        return [rect(layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin) for layer in ("urpm", "psdm", "npc")]
+
+    def res_size(self, length):
+        return f"L={length / 1000:g}"
 
     def strap(self, x, rail, top):
         """met1 over a li1 strip from its rail via at y = rail up to top, with mcons along it."""

@@ -22,6 +22,7 @@ STATED = {
     "mcon.size": 170,
     "via.size": 150,
     "licon.size": 170,
+    "rpm.3": 200,     # urpm, psdm and npc enclosure of the xhigh_po strip
 }
 
 

@@ -1,7 +1,7 @@
 * {{ name }} ({{ kit }})
 .subckt {{ name }} {{ ports | join(" ") }}
 {% for device in devices -%}
-{{ device[0] }} {{ device[1:] | join(" ") }} {{ model }} W={{ "%g" | format(w / 1000) }}{{ unit }} L={{ "%g" | format(l / 1000) }}{{ unit }}
+{{ device[0] }} {{ device[1:] | join(" ") }} {{ model }} {{ size }}
 {% endfor -%}
 {% for child in children -%}
 {{ child[0] }} {{ child[1:-1] | join(" ") }} {{ child[-1] }}

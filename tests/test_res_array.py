@@ -1,0 +1,127 @@
+# Unit-resistor array and switch quad on both kits
+
+import json
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from giaprimlib import DesignError
+from giaprimlib.cells import RES_LENGTHS, RESARRAY_SIZES, SWITCHQUAD_SIZES
+from giaprimlib.kits import KITS, load_kit
+from giaprimlib.primitives import res_array, switch_quad
+from layouts import merged, written
+
+ROOT = Path(__file__).resolve().parents[1]
+POLY = {"sky130": "poly", "sg13g2": "GatPoly"}
+
+
+def strips_of(tmp_path, kit, name):
+    """Centres (nm) of the resistor strips of the written cell, left to right."""
+    poly = merged(written(tmp_path, kit, name), kit, POLY[kit.name])
+    return sorted(polygon.bbox().center().x for polygon in poly.each())
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("name", sorted(RESARRAY_SIZES))
+def test_strips_dummies_and_centroid(tmp_path, kit_name, name):
+    kit = load_kit(kit_name)
+    resistors = RESARRAY_SIZES[name]
+    print(f"counting strips of {kit_name} {name}")
+    order = res_array.order(resistors)
+    centres = strips_of(tmp_path, kit, name)
+    assert len(centres) == len(order) == sum(units for _, units, _, _ in resistors) + 2
+    assert order[0] == order[-1] == res_array.DUMMY and res_array.DUMMY not in order[1:-1]
+    pitch = centres[1] - centres[0]
+    middle = (centres[0] + centres[-1]) / 2
+    for resistor, units, _, _ in resistors:
+        places = [centre for centre, owner in zip(centres, order) if owner == resistor]
+        assert len(places) == units
+
+        # Matched resistors share the centre; the T network's arms are not matched
+        if name != "resarray_l":
+            assert abs(sum(places) / len(places) - middle) <= pitch, resistor
+
+
+def test_t_network_nodes():
+    print("following the serpentine of each arm of the T network")
+    resistors = RESARRAY_SIZES["resarray_l"]
+    order = res_array.order(resistors)
+    nets = res_array.heads(resistors, order)
+    bottom = [low for low, _ in nets]
+    top = [high for _, high in nets]
+
+    # The arm ends at T on the bottom side, where the series arm and the shunt start
+    assert bottom.count("T") == 3 and "T" not in top
+    assert bottom.count("IN") == 1 and top.count("OUT") == 1 and top.count("VCM") == 1
+    arm = sum(1 for owner in order if owner == "ARM")
+    assert arm >= 8 * 5
+
+
+def phases(circuit):
+    """Pairs of terminals that each gate joins, by gate net."""
+    joined = {}
+    for name, drain, gate, source, _ in circuit["devices"]:
+        if not name.startswith("XD_"):
+            joined.setdefault(gate, set()).add(frozenset((drain, source)))
+    return joined
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("size", sorted(SWITCHQUAD_SIZES))
+def test_switch_quad_truth_table(kit_name, size):
+    print(f"reading which terminals each phase joins in {kit_name} {size}")
+    circuit = switch_quad.schematic(load_kit(kit_name), **SWITCHQUAD_SIZES[size])
+    expected = {"P": {frozenset(("A", "X")), frozenset(("B", "Y"))},
+                "N": {frozenset(("A", "Y")), frozenset(("B", "X"))}}
+    assert phases(circuit) == expected
+    swapped = {"P": expected["N"], "N": expected["P"]}
+    assert phases(circuit) != swapped
+    dummies = [device for device in circuit["devices"] if device[0].startswith("XD_")]
+    assert len(dummies) == 2 and circuit["devices"][0] in dummies and circuit["devices"][-1] in dummies
+
+
+@pytest.mark.parametrize("kit_name, arguments, message", [
+    ("sky130", {"length": 200}, "under the sky130 minimum"),
+    ("sg13g2", {"length": 490}, "under the sg13g2 minimum"),
+    ("sg13g2", {"length": 15343}, "off the 5 nm grid"),
+    ("sky130", {"strips": 7}, "need 8 strips and the array holds 7"),
+    ("sky130", {"resistors": [("A", 1, "a", "b"), ("B", 3, "c", "d"), ("C", 5, "e", "f")]}, "share the centre"),
+])
+def test_res_array_refuses(kit_name, arguments, message):
+    print(f"asking {kit_name} for a resistor array with {arguments}")
+    values = {"resistors": RESARRAY_SIZES["resarray_s"], "length": RES_LENGTHS[kit_name]}
+    values.update(arguments)
+    with pytest.raises(DesignError, match=message):
+        res_array.generate(load_kit(kit_name), **values)
+
+
+def test_switch_quad_refuses_and_nokit():
+    print("asking for a switch quad with no fingers, and for the kit nokit")
+    with pytest.raises(DesignError, match="positive whole number"):
+        switch_quad.generate(load_kit("sky130"), fingers=0)
+    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
+        load_kit("nokit")
+
+
+def sim(kit_name, bench):
+    result = subprocess.run(["signoff", "sim", f"signoff/primitives_{kit_name}.toml", bench, "--corner", "tt"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith(f"{bench} tt:"))
+    return {name.strip(): float(value) for name, value in (item.split("=") for item in line.split(":", 1)[1].split(","))}
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("kit_name", KITS)
+def test_resistance_against_hand_calculation(kit_name):
+    print(f"running resarray_r on the extracted {kit_name} resarray_s at tt")
+    figures = sim(kit_name, "resarray_r")
+    table = json.loads((ROOT / "giaprimlib" / "sizing" / "kitdata" / f"{kit_name}.json").read_text())["resistor"]
+    unit = table["typ"]["sheet_ohm_sq"] * RES_LENGTHS[kit_name] / 1000 / table["w_um"] + 2 * table["typ"]["head_ohm"]
+    hand = 4 * unit / 1000
+    print(f"{kit_name}: A {figures['ra_kohm']:.2f} kOhm, B {figures['rb_kohm']:.2f} kOhm, hand {hand:.2f} kOhm")
+
+    # Four units in parallel would read a sixteenth
+    for value in (figures["ra_kohm"], figures["rb_kohm"]):
+        assert abs(value / hand - 1) <= 0.05

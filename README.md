@@ -30,7 +30,7 @@ Each signoff log is kept in `build/signoff-NAME.txt`. The last line of a run is 
 
 ## Primitives and what is signed off
 
-The diff pair, mirror, cap array and guard ring generators are written once against laygo2 and drawn on both kits from each kit's own rules. The sizes are the same on both kits.
+The diff pair, mirror, cap array, resistor array, switch quad and guard ring generators are written once against laygo2 and drawn on both kits from each kit's own rules. The sizes are the same on both kits.
 
 | cell | what it holds | signed off |
 |---|---|---|
@@ -42,11 +42,17 @@ The diff pair, mirror, cap array and guard ring generators are written once agai
 | `caparray_s` | two capacitors of 4 units (A, B) | yes |
 | `caparray_m` | C1 of the sizing: a base of 22 units (SKY130) or 17 units (SG13G2) and five binary trim groups of 1, 2, 4, 8 and 16 units, the trim switches left for the block | yes |
 | `caparray_l` | two capacitors of 32 units (A, B) | yes |
+| `resarray_s` | two matched resistors of 4 units (A1 to A2, B1 to B2), interleaved B A B A A B A B | yes |
+| `resarray_m` | R1 of the sizing on both sides, 5 units each (P1 to P2, N1 to N2) | yes |
+| `resarray_l` | the resonator's T network: an arm of 40 units (8 R1) from IN to T, a series arm of 13 units from T to OUT and a shunt of 1 unit from T to VCM | yes |
+| `switchquad_s`, `switchquad_m`, `switchquad_l` | NMOS switch quads for the DAC units (W 1 um, 1 finger per switch), the trim units (W 2 um, 2 fingers) and the chopper (W 4 um, 4 fingers), L 0.15 um, body VB | yes |
 | `guardring_s`, `guardring_m`, `guardring_l` | a lone ring around 5 by 5, 15 by 8 and 30 by 15 um | no |
 
 signoff's LVS refuses a cell whose schematic holds no device, and a lone ring holds none. Each ring size is therefore signed off around the pair of the same size. The lone rings are still built, because the ring tests and the layout check's tests use them.
 
 The cap arrays use one unit per kit, the unit of C1 in the sizing: a square MIM of 6.00 um (cap_mim_m3_1, 75.6 fF) on SKY130 and of 11.45 um (cap_cmim, 198.5 fF) on SG13G2, from the kit table's capacitance per area and per perimeter. The units sit in mirrored row pairs with a ring of dummy units, whose plates are tied to the guard ring. Each capacitor's units are placed in pairs mirrored through the array's centre, and at most two capacitors with an odd unit count can share the central pair. Every unit has the same stubs: the top plate runs into the channel inside its row pair and the bottom plate into the channel between pairs, where each capacitor has one bus. A dummy bus at each edge of every channel shields the capacitor buses from the plates. The top buses are joined at the left edge and the bottom buses at the right edge.
+
+The resistor arrays use the sizing's unit resistor: xhigh_po 0.35 um wide and 13.585 um long (100 kOhm) on SKY130, and rhigh 0.5 um wide and 15.345 um long (50 kOhm) on SG13G2. Each resistor is a serpentine of unit strips joined head to head on first metal, and the strips are mirrored about the array's centre with a tied-off dummy strip at each side. The switch quad is one row X-P-A-N-Y-P-B-N-X, so phase P joins A to X and B to Y and phase N joins A to Y and B to X.
 
 Every mirror is one row of two-finger units laid out as a palindrome, so each device's centroid is the row's centre. When more than one device has an odd number of units, the reference's finger count must be doubled, and the generator says so. No ratio needs two rows.
 
@@ -58,6 +64,10 @@ Every mirror is one row of two-finger units laid out as a palindrome, so each de
 | `diffpair_m_imbalance` | 0.4% (SKY130), 0.2% (SG13G2) | 1.5 times the worst reading of the drawn pair, extracted with wire resistance |
 | `caparray_s_ratio` | 0.995 to 1.005 | capacitance of B over A in `caparray_s`, top plate driven and bottom plate held, at 1 MHz |
 | `caparray_s_a_value`, `caparray_s_b_value` | 261 to 369 fF (SKY130), 715 to 925 fF (SG13G2) | four units from the kit's low-cap corner to its high-cap corner, with 6% more above for the wiring |
+| `resarray_s_ratio` | 0.995 to 1.005 | resistance of B over A in `resarray_s`, 10 mV across each |
+| `resarray_s_a_value`, `resarray_s_b_value` | 333 to 470 kOhm (SKY130), 128 to 297 kOhm (SG13G2) | four units from the kit table's low-resistance corner at 85 C to its high corner at -40 C, 2% either side |
+| `switchquad_m_ron` | at most 14 kOhm (SKY130), 8 kOhm (SG13G2) | 1.5 times the worst reading of the drawn quad at VCM with the gate at VDD, with wire resistance |
+| `switchquad_m_path_difference` | at most 4.7% (SKY130), 0.3% (SG13G2) | 1.5 times the worst difference between the two paths of a phase |
 | `mirror_m_ratio` | 3.96 to 4.04 | 1% of the design ratio of `mirror_m_ring`, with the output drain at the reference drain voltage and wire resistance |
 | `CELL_area` | drawn area plus 10% | the drawing |
 
@@ -69,7 +79,7 @@ Extraction cannot see a guard ring with a gap or a row without its dummies, so `
 
     python -m giaprimlib.layout.check KIT GDS...
 
-It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair or mirror cell must hold a row, and a cell named `*_ring`, `guardring_*` or `caparray_*` a ring. In a cap array every unit of the outer ring of the grid must be present, with both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
+It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*` or `switchquad_*` a ring. In a cap array every unit of the outer ring of the grid must be present, with both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
 
 ## Sizing and the behavioural model
 
