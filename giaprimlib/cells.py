@@ -72,7 +72,7 @@ def in_ring(kit, name, pair, kind, body="B"):
     elements = {key: item for key, item in pair.elements.items() if key not in pair.pins}
     design.append(VirtualInstance(xy=np.array(offset), libname="giaprimlib", cellname=f"{name}_pair",
                                   native_elements=elements, unit_size=high - low, name="pair"))
-    for port, pin in pair.pins.items():
+    for pin in pair.pins.values():
         pin.xy = pin.xy + offset
         design.append(pin)
 

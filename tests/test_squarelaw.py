@@ -104,7 +104,7 @@ def test_figure_parser_refuses_garbled_or_missing_lines(text):
 @pytest.mark.parametrize("kit", kitdata.KITS)
 def test_bench_against_square_law_at_tt(kit):
     print(f"running the extracted {kit} diffpair_m bench at tt and comparing with the square law")
-    config, supplies = corners(kit)
+    _, supplies = corners(kit)
     result = subprocess.run(["signoff", "sim", f"signoff/primitives_{kit}.toml", "diffpair_id", "--corner", "tt"],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr

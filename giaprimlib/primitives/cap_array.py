@@ -117,7 +117,7 @@ def generate(kit, caps, side, name="caparray"):
     top_cut = kit.cut_rules(*sorted((layers["top_bus"], layers["top"]), key=kit.metal_stack.index))
     top_stub = snap_up(max(top_width, top_cut[1] + 2 * top_cut[4]), grid_step)
     top_offset = snap_up((top_stub + top_space) // 2 + 1, kit.mfg_grid)
-    plate_width, plate_space, _ = kit.metal_rules(layers["plate"])
+    plate_width = kit.metal_rules(layers["plate"])[0]
     plate_cut = kit.cut_rules(*sorted((layers["plate"], layers["bottom_bus"]), key=kit.metal_stack.index))
     plate_stub = snap_up(max(plate_width, plate_cut[1] + 2 * max(plate_cut[3], plate_cut[4])), grid_step)
     plate_offset = snap_up((plate_stub + rules["plate_space"]) // 2 + 1, kit.mfg_grid)
@@ -147,7 +147,6 @@ def generate(kit, caps, side, name="caparray"):
     for index in range(rows):
         bottoms.append(y)
         y += plate + (top_channel if index % 2 == 0 else bottom_channel)
-    height = y
     columns = len(grid[0])
     right = (columns - 1) * column_pitch + plate
 

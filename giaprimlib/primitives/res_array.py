@@ -13,7 +13,7 @@ DUMMY = "DUM"
 def check(kit, resistors, length, strips=None):
     if not resistors:
         raise DesignError("a resistor array needs at least one resistor")
-    for name, units, first, last in resistors:
+    for name, units, _, _ in resistors:
         if isinstance(units, bool) or not isinstance(units, (int, np.integer)) or units < 1:
             raise DesignError(f"resistor {name} needs a positive whole number of units, got {units!r}")
     if isinstance(length, bool) or not isinstance(length, (int, np.integer)):
@@ -133,7 +133,7 @@ def generate(kit, resistors, length, name="resarray", strips=None):
     rows = {}
     for side in (0, 1):
         wide = [(net, 2 * min(columns), 2 * max(columns)) for net, columns in spans[side].items()]
-        rows[side], count = tracks([(net, first - 1 if first == last else first, last + 1 if first == last else last)
+        rows[side], _ = tracks([(net, first - 1 if first == last else first, last + 1 if first == last else last)
                                     for net, first, last in wide])
     below = {net: -pitch * (index + 2) for net, index in rows[0].items()}
     above = {net: top + pitch * (index + 2) for net, index in rows[1].items()}

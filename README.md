@@ -21,8 +21,8 @@ Two commands do all the set-up.
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv/`, installs the package, builds every layout and netlist of both kits from source (today the diff pair and guard ring primitives) into `build/KIT/gds/`, `build/KIT/netlist/` and `build/KIT/report/layout.md`, and sizes the modulator on both kits into `build/KIT/sizing.json` |
-| `make check` | runs `make`, then pytest, then `signoff run` on every configuration under `signoff/`, and prints `signoff/pending` |
+| `make` | creates `.venv/`, installs the package, builds every layout and netlist of both kits from source (today the primitives) into `build/KIT/gds/`, `build/KIT/netlist/` and `build/KIT/report/layout.md`, and sizes the modulator on both kits into `build/KIT/sizing.json` |
+| `make check` | runs `make`, then pytest, then the layout check on every built cell of both kits, then `signoff run` on every configuration under `signoff/`, and prints `signoff/pending` |
 
 Each signoff log is kept in `build/signoff-NAME.txt`. The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` accepts it so that work in progress can land. Any other verdict, or a non-zero exit, makes `make check` fail after every configuration has been run.
 
