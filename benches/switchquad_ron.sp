@@ -2,11 +2,13 @@ switchquad_m on-resistance of each path at mid supply, phase P then phase N
 Vdd vdd 0 {vdd}
 Vp p 0 {vdd}
 Vn n 0 0
+Vpb pb 0 0
+Vnb nb 0 {vdd}
 Va a 0 {vdd/2 + 0.005}
 Vb b 0 {vdd/2 + 0.005}
 Vx x 0 {vdd/2 - 0.005}
 Vy y 0 {vdd/2 - 0.005}
-X1 a b x y p n 0 switchquad_m
+X1 a b x y p n pb nb 0 vdd switchquad_m
 .control
 op
 let ax = 0.01 / abs(i(Vx))
@@ -16,6 +18,8 @@ let high = v(vdd)
 * swap the phases
 alter Vp dc = 0
 alter Vn dc = $&high
+alter Vpb dc = $&high
+alter Vnb dc = 0
 op
 let ay = 0.01 / abs(i(Vy))
 let bx = 0.01 / abs(i(Vx))

@@ -82,11 +82,11 @@ Resistor array and switch quad
      - switchquad_m_path_difference (%)
    * - SKY130
      - 339.75 to 459.7, met
-     - 987 to 54,741, missed at ss with -40 C and 1.62 V (two crossings past 14,000)
-     - 0.054 to 3.09, met
+     - 653 to 53,330, missed at ss and at tt with -40 C and 1.62 V (19,176 at tt, 53,330 at ss, past 8,700)
+     - 0.054 to 2.85, met
    * - SG13G2
      - 131.35 to 290.56, met
-     - 789 to 22,800, missed at ss with -40 C and 1.08 V (past 8,000)
-     - 0.0085 to 0.21, met
+     - 467 to 14,263, missed at ss with -40 C and 1.08 V (past 4,500)
+     - 0.0057 to 0.125, met
 
-The resistor ratio read 1 at every crossing on both kits. The NMOS switch at VCM has too little overdrive at a cold slow corner with the lowest supply, and only a complementary quad mends that. The case is listed in ``signoff/pending``.
+The resistor ratio read 1 at every crossing on both kits. The quad is complementary. An NMOS-only quad read 54.7 kOhm (SKY130) and 22.8 kOhm (SG13G2) at the same crossings, and the complementary one still has too little overdrive there, because both of its devices sit near threshold at VCM with the lowest supply and -40 C. The case is listed in ``signoff/pending``.

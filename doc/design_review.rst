@@ -202,10 +202,10 @@ Cases found while the primitives were signed off on both kits.
      - Minor
      - ``caparray_m`` follows the sizing: the base and five groups of 1, 2, 4, 8 and 16 units.
      - ``tests/test_cap_array.py::test_caparray_m_schematic_against_written_numbers``.
-   * - The switch quad is NMOS only. At VCM and the configuration's corners it reads at most 9.2 kOhm (SKY130) and 5.3 kOhm (SG13G2), but at ss with -40 C and the lowest supply it reads 54.7 kOhm and 22.8 kOhm, past its row.
+   * - An NMOS-only switch quad read at most 9.2 kOhm (SKY130) and 5.3 kOhm (SG13G2) at VCM at the configuration's corners, but 54.7 kOhm and 22.8 kOhm at ss with -40 C and the lowest supply.
      - Major
-     - None yet. The quad must become complementary before the DAC or the chopper uses it at VCM. The case is listed in ``signoff/pending``.
-     - The switchquad_ron bench at the crossings (Runs at the crossings, section Resistor array and switch quad).
+     - The quad is complementary, each PMOS twice as wide. At the corners it now reads at most 5.8 kOhm and 3.0 kOhm. At ss with -40 C and the lowest supply it still reads 53.3 kOhm (SKY130) and 14.3 kOhm (SG13G2), because both devices are near threshold at VCM there. The case is listed in ``signoff/pending``.
+     - The switchquad_ron bench at the crossings (Runs at the crossings, section Resistor array and switch quad), and ``tests/test_res_array.py::test_switch_quad_truth_table``.
    * - A first xhigh_po head contact was drawn from a rule name that Magic's technology file also uses for an area, so it ran 700 um long, and Magic stalled reading the GDS.
      - Minor
      - The head contact is derived from the kit's own sums (licon.1c + li.5, licon.1b + 2 li.5), and the xhigh_po strips use URPM, which Magic reads as xhigh_po (RPM reads as high_po).

@@ -24,10 +24,11 @@ MIRROR_SIZES = {
     "mirror_m": {"kind": "n", "w": 2000, "l": 1000, "ratio": (1, 4), "fingers": 2},
     "mirror_l": {"kind": "p", "w": 1000, "l": 4000, "ratio": (1, 1, 1, 1, 1), "fingers": 4},
 }
+# NMOS widths; each PMOS is twice as wide
 SWITCHQUAD_SIZES = {
-    "switchquad_s": {"kind": "n", "w": 1000, "l": 150, "fingers": 1},
-    "switchquad_m": {"kind": "n", "w": 2000, "l": 150, "fingers": 2},
-    "switchquad_l": {"kind": "n", "w": 4000, "l": 150, "fingers": 4},
+    "switchquad_s": {"w": 1000, "l": 150, "fingers": 1},
+    "switchquad_m": {"w": 2000, "l": 150, "fingers": 2},
+    "switchquad_l": {"w": 4000, "l": 150, "fingers": 4},
 }
 # Unit length (nm) of the sizing's unit resistor, and the resistors of each array as (name, units, ends)
 RES_LENGTHS = {"sky130": 13585, "sg13g2": 15345}
@@ -49,7 +50,8 @@ RING_CLEARANCE = 600
 
 
 def extent(design):
-    boxes = np.array([xy for _, _, xy in flatten(design.elements.values())])
+    # A mirrored instance gives its corners in either order
+    boxes = np.array([np.sort(xy, axis=0) for _, _, xy in flatten(design.elements.values())])
     return boxes[:, 0, :].min(axis=0), boxes[:, 1, :].max(axis=0)
 
 
@@ -103,8 +105,8 @@ def catalogue(kit):
         cells[name] = (lambda k, n=name, v=values: in_ring(k, n, mirror.generate(k, name=f"{n}_row", **v), v["kind"]),
                        lambda k, v=values: mirror.schematic(k, **v))
     for name, values in SWITCHQUAD_SIZES.items():
-        cells[name] = (lambda k, n=name, v=values: in_ring(k, n, switch_quad.generate(k, name=f"{n}_row", **v),
-                                                           v["kind"], body="VB"),
+        cells[name] = (lambda k, n=name, v=values: in_ring(k, n, switch_quad.complementary(k, name=f"{n}_rows", **v),
+                                                           "n", body="VB"),
                        lambda k, v=values: switch_quad.schematic(k, **v))
     for name, values in RESARRAY_SIZES.items():
         cells[name] = (lambda k, n=name, v=values: in_ring(k, n, res_array.generate(k, v, RES_LENGTHS[k.name],

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Ideal switches: each path closes when its phase is high
 STAND_IN = """
-.subckt switchquad_m A B X Y P N VB
+.subckt switchquad_m A B X Y P N PB NB VB VP
 S1 A X P 0 path_ax
 S2 B Y P 0 path_by
 S3 A Y N 0 path_ay

@@ -58,11 +58,11 @@ def test_t_network_nodes():
     assert arm >= 8 * 5
 
 
-def phases(circuit):
+def phases(devices):
     """Pairs of terminals that each gate joins, by gate net."""
     joined = {}
-    for name, drain, gate, source, _ in circuit["devices"]:
-        if not name.startswith("XD_"):
+    for name, drain, gate, source, *_ in devices:
+        if not name.startswith(("XD_", "XMD_")):
             joined.setdefault(gate, set()).add(frozenset((drain, source)))
     return joined
 
@@ -72,13 +72,20 @@ def phases(circuit):
 def test_switch_quad_truth_table(kit_name, size):
     print(f"reading which terminals each phase joins in {kit_name} {size}")
     circuit = switch_quad.schematic(load_kit(kit_name), **SWITCHQUAD_SIZES[size])
-    expected = {"P": {frozenset(("A", "X")), frozenset(("B", "Y"))},
-                "N": {frozenset(("A", "Y")), frozenset(("B", "X"))}}
-    assert phases(circuit) == expected
-    swapped = {"P": expected["N"], "N": expected["P"]}
-    assert phases(circuit) != swapped
-    dummies = [device for device in circuit["devices"] if device[0].startswith("XD_")]
-    assert len(dummies) == 2 and circuit["devices"][0] in dummies and circuit["devices"][-1] in dummies
+    direct = {frozenset(("A", "X")), frozenset(("B", "Y"))}
+    crossed = {frozenset(("A", "Y")), frozenset(("B", "X"))}
+    expected = {"P": direct, "PB": direct, "N": crossed, "NB": crossed}
+    assert phases(circuit["devices"]) == expected
+    assert phases(circuit["devices"]) != {"P": crossed, "PB": crossed, "N": direct, "NB": direct}
+
+    # One dummy at each end of each row, the PMOS twice as wide as the NMOS
+    names = [device[0] for device in circuit["devices"]]
+    assert sum(name.startswith(("XD_", "XMD_")) for name in names) == 4
+    nmos = [device for device in circuit["devices"] if device[5] == load_kit(kit_name).devices["n"]]
+    pmos = [device for device in circuit["devices"] if device[5] == load_kit(kit_name).devices["p"]]
+    assert len(nmos) == len(pmos) and nmos[0][0].startswith("XD_") and nmos[-1][0].startswith("XD_")
+    width = SWITCHQUAD_SIZES[size]["w"] / 1000
+    assert nmos[0][6].startswith(f"W={width:g}") and pmos[0][6].startswith(f"W={2 * width:g}")
 
 
 @pytest.mark.parametrize("kit_name, arguments, message", [

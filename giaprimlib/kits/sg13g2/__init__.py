@@ -205,6 +205,15 @@ class Sg13g2(Kit):
             return "Via1", rule("V1.a"), rule("V1.b"), rule("V1.c1"), rule("Vn.c1")
         return f"Via{stack.index(upper)}", rule("Vn.a"), rule("Vn.b"), rule("Vn.c1"), rule("Vn.c1")
 
+    def cut_short(self, lower, upper):
+        """The smaller enclosures (nm) of a cut between two metals, by the lower and the upper metal."""
+        self.cut_rules(lower, upper)
+        if upper == "TopMetal1":
+            return rule("TV1.c"), rule("TV1.d")
+        if lower == "Metal1":
+            return rule("V1.c"), rule("Vn.c")
+        return rule("Vn.c"), rule("Vn.c")
+
     def mim_rules(self):
         """MIM unit numbers (nm): least side, plate enclosure, plate cut size, space and enclosure by the MIM,
         and the space that separates two plates."""

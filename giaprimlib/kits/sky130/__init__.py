@@ -197,6 +197,14 @@ class Sky130(Kit):
             raise DesignError(f"no cut between {lower} and {upper} on sky130")
         return table[(lower, upper)]
 
+    def cut_short(self, lower, upper):
+        """The smaller enclosures (nm) of a cut between two metals, by the lower and the upper metal."""
+        table = {("met1", "met2"): (rule("via.4a"), rule("m2.4")), ("met2", "met3"): (rule("via2.4"), rule("m3.4")),
+                 ("met3", "met4"): (rule("via3.4"), rule("m4.3"))}
+        if (lower, upper) not in table:
+            raise DesignError(f"no cut between {lower} and {upper} on sky130")
+        return table[(lower, upper)]
+
     def mim_rules(self):
         """MIM unit numbers (nm): least side, plate enclosure, plate cut size, space and enclosure by the MIM,
         and the space that separates two plates."""

@@ -45,14 +45,14 @@ The diff pair, mirror, cap array, resistor array, switch quad and guard ring gen
 | `resarray_s` | two matched resistors of 4 units (A1 to A2, B1 to B2), interleaved B A B A A B A B | yes |
 | `resarray_m` | R1 of the sizing on both sides, 5 units each (P1 to P2, N1 to N2) | yes |
 | `resarray_l` | the resonator's T network: an arm of 40 units (8 R1) from IN to T, a series arm of 13 units from T to OUT and a shunt of 1 unit from T to VCM | yes |
-| `switchquad_s`, `switchquad_m`, `switchquad_l` | NMOS switch quads for the DAC units (W 1 um, 1 finger per switch), the trim units (W 2 um, 2 fingers) and the chopper (W 4 um, 4 fingers), L 0.15 um, body VB | yes |
+| `switchquad_s`, `switchquad_m`, `switchquad_l` | complementary switch quads for the DAC units (NMOS W 1 um, 1 finger per switch), the trim units (W 2 um, 2 fingers) and the chopper (W 4 um, 4 fingers), each PMOS twice as wide, L 0.15 um, bodies VB and VP | yes |
 | `guardring_s`, `guardring_m`, `guardring_l` | a lone ring around 5 by 5, 15 by 8 and 30 by 15 um | no |
 
 signoff's LVS refuses a cell whose schematic holds no device, and a lone ring holds none. Each ring size is therefore signed off around the pair of the same size. The lone rings are still built, because the ring tests and the layout check's tests use them.
 
 The cap arrays use one unit per kit, the unit of C1 in the sizing: a square MIM of 6.00 um (cap_mim_m3_1, 75.6 fF) on SKY130 and of 11.45 um (cap_cmim, 198.5 fF) on SG13G2, from the kit table's capacitance per area and per perimeter. The units sit in mirrored row pairs with a ring of dummy units, whose plates are tied to the guard ring. Each capacitor's units are placed in pairs mirrored through the array's centre, and at most two capacitors with an odd unit count can share the central pair. Every unit has the same stubs: the top plate runs into the channel inside its row pair and the bottom plate into the channel between pairs, where each capacitor has one bus. A dummy bus at each edge of every channel shields the capacitor buses from the plates. The top buses are joined at the left edge and the bottom buses at the right edge.
 
-The resistor arrays use the sizing's unit resistor: xhigh_po 0.35 um wide and 13.585 um long (100 kOhm) on SKY130, and rhigh 0.5 um wide and 15.345 um long (50 kOhm) on SG13G2. Each resistor is a serpentine of unit strips joined head to head on first metal, and the strips are mirrored about the array's centre with a tied-off dummy strip at each side. The switch quad is one row X-P-A-N-Y-P-B-N-X, so phase P joins A to X and B to Y and phase N joins A to Y and B to X.
+The resistor arrays use the sizing's unit resistor: xhigh_po 0.35 um wide and 13.585 um long (100 kOhm) on SKY130, and rhigh 0.5 um wide and 15.345 um long (50 kOhm) on SG13G2. Each resistor is a serpentine of unit strips joined head to head on first metal, and the strips are mirrored about the array's centre with a tied-off dummy strip at each side. The switch quad is an NMOS row X-P-A-N-Y-P-B-N-X over a mirrored PMOS row of the same chain with gates PB and NB, so phase P (with PB low) joins A to X and B to Y, and phase N (with NB low) joins A to Y and B to X. The strip rails of the two rows face each other and are joined one metal up.
 
 Every mirror is one row of two-finger units laid out as a palindrome, so each device's centroid is the row's centre. When more than one device has an odd number of units, the reference's finger count must be doubled, and the generator says so. No ratio needs two rows.
 
@@ -66,8 +66,8 @@ Every mirror is one row of two-finger units laid out as a palindrome, so each de
 | `caparray_s_a_value`, `caparray_s_b_value` | 261 to 369 fF (SKY130), 715 to 925 fF (SG13G2) | four units from the kit's low-cap corner to its high-cap corner, with 6% more above for the wiring |
 | `resarray_s_ratio` | 0.995 to 1.005 | resistance of B over A in `resarray_s`, 10 mV across each |
 | `resarray_s_a_value`, `resarray_s_b_value` | 333 to 470 kOhm (SKY130), 128 to 297 kOhm (SG13G2) | four units from the kit table's low-resistance corner at 85 C to its high corner at -40 C, 2% either side |
-| `switchquad_m_ron` | at most 14 kOhm (SKY130), 8 kOhm (SG13G2) | 1.5 times the worst reading of the drawn quad at VCM with the gate at VDD, with wire resistance |
-| `switchquad_m_path_difference` | at most 4.7% (SKY130), 0.3% (SG13G2) | 1.5 times the worst difference between the two paths of a phase |
+| `switchquad_m_ron` | at most 8.7 kOhm (SKY130), 4.5 kOhm (SG13G2) | 1.5 times the worst reading of the drawn quad at VCM, with wire resistance |
+| `switchquad_m_path_difference` | at most 4.3% (SKY130), 0.17% (SG13G2) | 1.5 times the worst difference between the two paths of a phase |
 | `mirror_m_ratio` | 3.96 to 4.04 | 1% of the design ratio of `mirror_m_ring`, with the output drain at the reference drain voltage and wire resistance |
 | `CELL_area` | drawn area plus 10% | the drawing |
 
