@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 from giaprimlib import DesignError
-from giaprimlib.cells import catalogue, extent, signed_off
+from giaprimlib.cells import catalogue, signed_off
 from giaprimlib.kits import load_kit
-from giaprimlib.layout.export import write_gds
+from giaprimlib.layout.export import extent, write_gds
 from giaprimlib.netlist.render import render
 
 

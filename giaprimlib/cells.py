@@ -5,7 +5,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import VirtualInstance
 
 from giaprimlib.kits.base import rect
-from giaprimlib.layout.export import flatten
+from giaprimlib.layout.export import extent
 from giaprimlib.primitives import cap_array, diffpair, guardring, mirror, res_array, switch_quad
 
 # Sizes in nm, the same on both kits; fingers are per device
@@ -47,12 +47,6 @@ CAPARRAY_SIZES = {
 # Fixed units of C1 ahead of the trim groups, from the sizing
 CAP_BASE = {"sky130": 22, "sg13g2": 17}
 RING_CLEARANCE = 600
-
-
-def extent(design):
-    # A mirrored instance gives its corners in either order
-    boxes = np.array([np.sort(xy, axis=0) for _, _, xy in flatten(design.elements.values())])
-    return boxes[:, 0, :].min(axis=0), boxes[:, 1, :].max(axis=0)
 
 
 def in_ring(kit, name, pair, kind, body="B"):

@@ -146,6 +146,15 @@ class Kit:
 
         return self.template("tap", bbox, draw)
 
+    def check_length(self, label, value, least, what=""):
+        """A drawn length in nm: whole, at least least, and on the manufacturing grid."""
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise DesignError(f"{label} must be a whole number of nm, got {value!r}")
+        if value < least:
+            raise DesignError(f"{label} {value} nm is under the {self.name} minimum {what}of {least} nm")
+        if value % self.mfg_grid:
+            raise DesignError(f"{label} {value} nm is off the {self.mfg_grid} nm grid")
+
     def template(self, name, bbox, generate):
         """Wrap a drawing function as a laygo2 template."""
         def generate_instance(name=None, shape=None, pitch=None, transform="R0", params=None):

@@ -76,6 +76,7 @@ class Cell:
         for lower, upper in zip(stack, stack[1:]):
             self.l2n.connect(lower, upper)
         self.l2n.extract_netlist()
+        self.tap_nets = {self.net(self.taps, inside(polygon)) for polygon in self.taps.merged().each()}
 
     def net(self, region, point):
         found = self.l2n.probe_net(region, point)
@@ -100,21 +101,18 @@ class Cell:
             contacts = self.regions[self.kit.check_layers["stack"][0]] & band
             if contacts.is_empty():
                 raise LayoutFault(f"{self.name}: guard ring open, no contact on its tap")
-            for metal in self.kit.ring_layers[1:]:
-                pieces = (self.regions[metal] & band).merged()
-                if not any(piece.holes() >= 1 for piece in pieces.each()):
-                    raise LayoutFault(f"{self.name}: guard ring open in {metal}")
             tap_net = self.net(self.taps, inside(polygon))
             for metal in self.kit.ring_layers[1:]:
-                piece = next(piece for piece in (self.regions[metal] & band).merged().each() if piece.holes() >= 1)
-                if self.net(self.regions[metal], inside(piece)) != tap_net:
+                loops = [piece for piece in (self.regions[metal] & band).merged().each() if piece.holes() >= 1]
+                if not loops:
+                    raise LayoutFault(f"{self.name}: guard ring open in {metal}")
+                if self.net(self.regions[metal], inside(loops[0])) != tap_net:
                     raise LayoutFault(f"{self.name}: guard ring open, its {metal} is not on the tap's net")
         return len(closed)
 
     def dummies(self):
         """Every row of fingers ends in a dummy at each end, gate on a tap's net and both sides on one net."""
         poly = self.regions[self.kit.check_layers["poly"]]
-        tap_nets = {self.net(self.taps, inside(polygon)) for polygon in self.taps.merged().each()}
         rows = list(self.rows.merged().each())
         for number, row in enumerate(rows, 1):
             gates = list((poly & kdb.Region(row)).merged().each())
@@ -131,10 +129,9 @@ class Cell:
                     before, after = kdb.Point(centre.x, box.bottom - 10), kdb.Point(centre.x, box.top + 10)
                 gate_net = self.net(poly, centre)
                 first, second = self.net(self.sd, before), self.net(self.sd, after)
-                if gate_net not in tap_nets or first is None or first != second:
+                if gate_net not in self.tap_nets or first is None or first != second:
                     raise LayoutFault(f"{self.name}: dummy missing at the {side} end of row {number}")
         return len(rows)
-
 
     def units(self):
         """Every place on the outer ring of the unit grid holds a MIM whose plates are both on a tap's net."""
@@ -145,7 +142,6 @@ class Cell:
         xs = sorted({polygon.bbox().center().x for polygon in mims})
         ys = sorted({polygon.bbox().center().y for polygon in mims})
         found = {(polygon.bbox().center().x, polygon.bbox().center().y) for polygon in mims}
-        tap_nets = {self.net(self.taps, inside(polygon)) for polygon in self.taps.merged().each()}
         ring = [(x, y) for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])]
         for x, y in ring:
             where = f"({x / 1000:.3f}, {y / 1000:.3f})"
@@ -154,7 +150,7 @@ class Cell:
             point = kdb.Point(x, y)
             top = self.net(self.regions[names["mim"][0]], point)
             plate = self.net(self.regions[names["plate"]], point)
-            if top not in tap_nets or plate not in tap_nets:
+            if top not in self.tap_nets or plate not in self.tap_nets:
                 raise LayoutFault(f"{self.name}: dummy ring broken, the unit at {where} is not tied off")
         return len(ring)
 

@@ -32,12 +32,19 @@ def flatten(elements, offset=np.array([0, 0]), matrix=np.eye(2, dtype=int)):
         elif isinstance(item, Instance):
             raise DesignError(f"instance {item.name} refers to cell {item.cellname}, which giaprimlib does not draw")
         elif isinstance(item, Rect):
+            # A mirrored or turned instance gives its corners in either order
             xy = _rect_xy(item)
-            yield item.layer[0], item.layer[1], offset + (matrix @ xy.T).T
+            yield item.layer[0], item.layer[1], np.sort(offset + (matrix @ xy.T).T, axis=0)
         elif isinstance(item, (Pin, Text)):
             continue
         else:
             raise DesignError(f"the exporter cannot write {type(item).__name__}")
+
+
+def extent(design):
+    """Lower-left and upper-right corners (nm) of every drawn shape of a design."""
+    boxes = np.array([xy for _, _, xy in flatten(design.elements.values())])
+    return boxes[:, 0, :].min(axis=0), boxes[:, 1, :].max(axis=0)
 
 
 def write_gds(design, kit, path, cellname=None):

@@ -20,13 +20,7 @@ def check(kit, caps, side):
     if not caps or any(not isinstance(units, (int, np.integer)) or isinstance(units, bool) or units < 1
                        for _, units in caps):
         raise DesignError(f"every capacitor needs a positive whole number of units, got {caps!r}")
-    if isinstance(side, bool) or not isinstance(side, (int, np.integer)):
-        raise DesignError(f"unit side must be a whole number of nm, got {side!r}")
-    least = kit.mim_rules()["side"]
-    if side < least:
-        raise DesignError(f"unit side {side} nm is under the {kit.name} minimum MIM size of {least} nm")
-    if side % kit.mfg_grid:
-        raise DesignError(f"unit side {side} nm is off the {kit.mfg_grid} nm grid")
+    kit.check_length("unit side", side, kit.mim_rules()["side"], what="MIM size ")
     odd = [name for name, units in caps if units % 2]
     if len(odd) > 2:
         raise DesignError(f"{', '.join(odd)} all have odd unit counts, and at most two odd capacitors can share "
@@ -151,34 +145,25 @@ def generate(kit, caps, side, name="caparray"):
     right = (columns - 1) * column_pitch + plate
 
     # Units with their stubs and cuts
+    top_over = top_cut[1] // 2 + top_cut[4]
+    plate_over = plate_cut[1] // 2 + max(plate_cut[3], plate_cut[4])
     top_rows, bottom_rows = {}, {}
     for row in range(rows):
         upper = row % 2 == 1
         y0 = bottoms[row]
-        if not upper:
-            top_span = (y0 + plate, y0 + plate + top_channel - top_margin)
-            bottom_span = (y0 - bottom_channel + bottom_margin, y0)
-        else:
-            top_span = (y0 - top_channel + top_margin, y0)
-            bottom_span = (y0 + plate, y0 + plate + bottom_channel - bottom_margin)
+        # Bus tracks of the channels beside this row, each stub carried past its farthest cut
         if not upper:
             top_y = [y0 + plate + top_margin + (index + 0.5) * top_pitch for index in range(len(slots))]
             bottom_y = [y0 - bottom_channel + bottom_margin + (index + 0.5) * bottom_pitch for index in range(len(slots))]
+            top_reach = (y0 + pad[0], max(y0 + plate + top_channel - top_margin, int(top_y[-1]) + top_over))
+            bottom_reach = (min(y0 - bottom_channel + bottom_margin, int(bottom_y[0]) - plate_over), y0)
         else:
             top_y = [y0 - top_channel + top_margin + (index + 0.5) * top_pitch for index in range(len(slots))]
             bottom_y = [y0 + plate + bottom_margin + (index + 0.5) * bottom_pitch for index in range(len(slots))]
+            top_reach = (min(y0 - top_channel + top_margin, int(top_y[0]) - top_over), y0 + pad[1])
+            bottom_reach = (y0 + plate, max(y0 + plate + bottom_channel - bottom_margin, int(bottom_y[-1]) + plate_over))
         top_rows[row] = top_y
         bottom_rows[row] = bottom_y
-
-        # Carry each stub past its farthest cut by the cut's enclosure
-        top_over = top_cut[1] // 2 + top_cut[4]
-        plate_over = plate_cut[1] // 2 + max(plate_cut[3], plate_cut[4])
-        if not upper:
-            top_span = (top_span[0], max(top_span[1], int(max(top_y)) + top_over))
-            bottom_span = (min(bottom_span[0], int(min(bottom_y)) - plate_over), bottom_span[1])
-        else:
-            top_span = (min(top_span[0], int(min(top_y)) - top_over), top_span[1])
-            bottom_span = (bottom_span[0], max(bottom_span[1], int(max(bottom_y)) + plate_over))
         sign = 1 if not upper else -1
         for column in range(columns):
             net = grid[row][column]
@@ -194,12 +179,11 @@ def generate(kit, caps, side, name="caparray"):
 
             # Top stub into the top channel, plate stub into the bottom channel
             tx = middle - sign * top_offset
-            reach = (y0 + pad[0], top_span[1]) if not upper else (top_span[0], y0 + pad[1])
-            shapes.append(rect(layers["top"], tx - top_stub // 2, reach[0], tx + top_stub // 2, reach[1]))
+            shapes.append(rect(layers["top"], tx - top_stub // 2, top_reach[0], tx + top_stub // 2, top_reach[1]))
             via_cut(kit, layers["top"], layers["top_bus"], tx, int(top_y[first[net]]), shapes, pads=False)
             bx = middle + sign * plate_offset
-            reach = bottom_span
-            shapes.append(rect(layers["plate"], bx - plate_stub // 2, reach[0], bx + plate_stub // 2, reach[1]))
+            shapes.append(rect(layers["plate"], bx - plate_stub // 2, bottom_reach[0], bx + plate_stub // 2,
+                               bottom_reach[1]))
             via_cut(kit, layers["plate"], layers["bottom_bus"], bx, int(bottom_y[first[net]]), shapes, pads=False)
 
     # Joins: top buses to the left, bottom buses to the right
@@ -218,6 +202,8 @@ def generate(kit, caps, side, name="caparray"):
     low_top = min(min(ys) for ys in top_rows.values())
     low_bottom = min(min(ys) for ys in bottom_rows.values())
     foot = min(low_top, low_bottom) - 2 * bottom_pitch
+    top_line_over = max(top_bus // 2, top_over)
+    bottom_line_over = max(bottom_bus // 2, join_cut[1] // 2 + join_cut[3])
     for net in nets:
         lx, rx = lines[net]
         top_ys = sorted({int(ys[index]) for ys in top_rows.values() for index, slot in enumerate(slots) if slot == net})
@@ -232,14 +218,12 @@ def generate(kit, caps, side, name="caparray"):
                                y + bottom_bus // 2))
             via_cut(kit, layers["bottom_bus"], layers["bottom_join"], rx, y, shapes, pads=False)
         # The dummy lines run on down to the foot, where they are tied to the body metal
-        top_over = max(top_bus // 2, top_cut[1] // 2 + top_cut[4])
-        bottom_over = max(bottom_bus // 2, join_cut[1] // 2 + join_cut[3])
-        top_low = foot if net == DUMMY else top_ys[0] - top_over
-        bottom_low = foot if net == DUMMY else bottom_ys[0] - bottom_over
+        top_low = foot if net == DUMMY else top_ys[0] - top_line_over
+        bottom_low = foot if net == DUMMY else bottom_ys[0] - bottom_line_over
         top_line = rect(layers["top_join"], lx - top_join_width // 2, top_low,
-                        lx + top_join_width // 2, top_ys[-1] + top_over)
+                        lx + top_join_width // 2, top_ys[-1] + top_line_over)
         bottom_line = rect(layers["bottom_join"], rx - bottom_join_width // 2, bottom_low,
-                           rx + bottom_join_width // 2, bottom_ys[-1] + bottom_over)
+                           rx + bottom_join_width // 2, bottom_ys[-1] + bottom_line_over)
         shapes += [top_line, bottom_line]
         if net != DUMMY:
             for prefix, line, layer in (("TOP", top_line, layers["top_join"]), ("BOT", bottom_line, layers["bottom_join"])):

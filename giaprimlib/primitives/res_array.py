@@ -16,13 +16,7 @@ def check(kit, resistors, length, strips=None):
     for name, units, _, _ in resistors:
         if isinstance(units, bool) or not isinstance(units, (int, np.integer)) or units < 1:
             raise DesignError(f"resistor {name} needs a positive whole number of units, got {units!r}")
-    if isinstance(length, bool) or not isinstance(length, (int, np.integer)):
-        raise DesignError(f"unit length must be a whole number of nm, got {length!r}")
-    least = kit.res_rules()["least"]
-    if length < least:
-        raise DesignError(f"unit length {length} nm is under the {kit.name} minimum of {least} nm")
-    if length % kit.mfg_grid:
-        raise DesignError(f"unit length {length} nm is off the {kit.mfg_grid} nm grid")
+    kit.check_length("unit length", length, kit.res_rules()["least"])
     needed = sum(units for _, units, _, _ in resistors)
     if strips is not None and needed > strips:
         raise DesignError(f"the resistors need {needed} strips and the array holds {strips}")

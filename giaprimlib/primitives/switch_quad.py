@@ -6,6 +6,7 @@ from laygo2.object.physical import VirtualInstance
 
 from giaprimlib import DesignError
 from giaprimlib.kits.base import rect
+from giaprimlib.layout.export import extent
 from giaprimlib.primitives import row
 
 PORTS = ("A", "B", "X", "Y", "P", "N", "PB", "NB", "VB", "VP")
@@ -59,8 +60,6 @@ def devices(kit, kind="n", w=1000, l=150, fingers=1):
 
 def complementary(kit, w=1000, l=150, fingers=1, name="switchquad", pmos_ratio=2):
     """NMOS row over a mirrored PMOS row, whose strip rails face each other and are joined one metal up."""
-    from giaprimlib.cells import extent
-
     upper = generate(kit, "n", w, l, fingers, f"{name}_n")
     lower = generate(kit, "p", pmos_ratio * w, l, fingers, f"{name}_p")
 
