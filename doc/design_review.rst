@@ -184,8 +184,8 @@ Cases found while the primitives were signed off on both kits.
      - ``tests/test_primitives.py::test_guard_ring_is_one_closed_ring``, the layout check on every built cell (``make layout-check``) and the signoff runs of both primitives configurations.
    * - A guard ring with a gap, or a matched row without its end dummies, passes DRC and LVS, because extraction sees neither.
      - Major
-     - The layout check (``python -m giaprimlib.layout.check``) reads the GDS alone. It fails with "guard ring open" unless the tap and first-metal shapes of each ring close and share the tap's net, and with "dummy missing" unless the outermost gate at each end of every row is on a tap's net with one net on both sides.
-     - ``tests/test_layout_check.py`` (every built cell, and the cases of ``tests/cases/layout_check.toml`` on both kits), and the fault ``guard_ring_gap`` of both primitives configurations.
+     - The layout check (``python -m giaprimlib.layout.check``) reads the GDS alone. It fails with "guard ring open" unless the tap and every ring metal (li1 and met1 on SKY130, Metal1 on SG13G2) close, the tap holds contacts and each metal is on the tap's net, with "dummy missing" unless the outermost gate at each end of every row is on a tap's net with one net on both sides, and with "dummy ring broken" unless the cap array's dummy units are whole and tied off.
+     - ``tests/test_layout_check.py`` (every built cell, and the cases of ``tests/cases/layout_check.toml`` on both kits, one for each branch of the check), and the fault ``guard_ring_gap`` of both primitives configurations.
    * - The reference of the 1:4 mirror has one drain strip, so its rail was a single via's metal and failed met1.6 (SKY130) and M2.d (SG13G2).
      - Minor
      - A rail with one via spans the gate tracks on both sides.
@@ -210,3 +210,42 @@ Cases found while the primitives were signed off on both kits.
      - Minor
      - The head contact is derived from the kit's own sums (licon.1c + li.5, licon.1b + 2 li.5), and the xhigh_po strips use URPM, which Magic reads as xhigh_po (RPM reads as high_po).
      - drc and lvs of the three resistor arrays on SKY130.
+
+Tests that could not fail
+-------------------------
+
+A mutation audit of the suite at 1bcb8c3 planted one bug at a time in a copy and ran the tests against it. Each row gives a mutation that passed, and the mended test that now fails on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Four branches of the layout check (no contact on the ring's tap, ring metal off the tap's net, a dummy with two nets on its sides, a cap unit not tied off) could be disabled with every test passing.
+     - Major
+     - One case for each branch, and the metal-gap case names the metal in its message.
+     - ``tests/cases/layout_check.toml`` (``ring_contacts_removed``, ``ring_metal_off_tap``, ``left_dummy_outer_strip_floated``, ``cap_corner_unit_stub_via_cut``).
+   * - The centroid tests allowed a whole pitch where the layouts give zero, so two mirror units swapped, a resistor array interleaved B A B A B A B A and a cap array mirrored in y only all passed.
+     - Major
+     - The centroids are held to the manufacturing grid, or to a pitch for an odd unit count, with each device found from the drawn nets and pin labels of the GDS.
+     - ``tests/test_mirror.py``, ``tests/test_res_array.py`` and ``tests/test_cap_array.py``.
+   * - In both cases of the switch-quad bench test, phase N held the worst path and the larger spread, so a deck that read only phase N passed.
+     - Minor
+     - Two more cases put the worst path and the larger spread in phase P.
+     - ``tests/test_bench_decks.py``.
+   * - The kit table's sum tests were identities of the two-point fit, so a doubled sheet resistance and a capacitance read twice too large both passed. The head check then showed the SKY130 head negative (-106 Ohm at typ), because the xhigh_po model shortens the body by 0.059 um.
+     - Minor
+     - The head must be positive and under 1% of a unit, and the typical MIM density within 10% of the value that the kit's model files state. The SKY130 head stays a listed miss, because the sizing uses sheet and head together.
+     - ``tests/test_kitdata.py``, and the miss row of ``signoff/pending``.
+   * - The noise floor test allowed gamma from 1/6 to 4, so halving gm in the table passed. Read at 1 MHz, small SKY130 NMOS devices still carried flicker noise.
+     - Minor
+     - The table reads the thermal floor a decade under each device's fT and subtracts the model's own flicker part, and gamma must lie between 0.5 and 1.5. Twelve SKY130 nfet_01v8 rows read 1.62 to 2.27 and are a listed miss.
+     - ``tests/test_kitdata.py`` and its miss row.
+   * - A flat SKY130 resistor (-0.22 ppm/K) passed the temperature test, and xfail marks without an expected exception counted a crash as the expected failure.
+     - Minor
+     - The test asks for under -1000 ppm/K and a cold-to-hot ratio over 1.1 on both kits, with SKY130 a listed miss, and every xfail names ``raises=AssertionError``.
+     - ``tests/test_kitdata.py`` and ``tests/test_sizing.py``.
+

@@ -83,8 +83,11 @@ def test_loop_gain_factor_grows_and_shrinks_peaks():
     print(f"integrator 1 peaks {np.round(peak1, 3)}, integrator 2 peaks {np.round(peak2, 3)} at 0.8, 1.0, 1.25")
     assert peak1[2] > peak1[1] and peak2[2] > peak2[1]
     assert peak1[0] < peak1[1] and peak2[0] < peak2[1]
-    assert peak1[1] < peak1[2] and peak2[1] < peak2[2]
-    assert peak1[1] > peak1[0] and peak2[1] > peak2[0]
+
+    # Ask for the factors in falling order, so the peaks must fall with them
+    falling1, falling2 = peaks(loop, [1.25, 1.0, 0.8], starts, cycles=8192)
+    print(f"integrator 1 peaks {np.round(falling1, 3)}, integrator 2 peaks {np.round(falling2, 3)} at 1.25, 1.0, 0.8")
+    assert falling1[0] > falling1[1] > falling1[2] and falling2[0] > falling2[1] > falling2[2]
 
 
 def test_exact_periods_against_an_ode_solver():

@@ -34,15 +34,22 @@ def run_deck(tmp_path, deck, cell, vdd=1.2):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("values", [(1000, 1100, 2000, 2300), (1100, 1000, 2300, 2000)])
-def test_switchquad_ron_takes_the_worst_in_either_order(tmp_path, values):
+@pytest.mark.parametrize("values, worst, spread", [
+    ((1000, 1100, 2000, 2300), 2300, 300 / 2150),
+    ((1100, 1000, 2300, 2000), 2300, 300 / 2150),
+    ((2000, 2300, 1000, 1100), 2300, 300 / 2150),
+    ((2300, 2000, 1100, 1000), 2300, 300 / 2150),
+])
+def test_switchquad_ron_takes_the_worst_in_either_order(tmp_path, values, worst, spread):
     ax, by, ay, bx = values
     print(f"running switchquad_ron on ideal switches of {values} Ohm")
     figures = run_deck(tmp_path, "switchquad_ron.sp", STAND_IN.format(ax=ax, by=by, ay=ay, bx=bx))
     print(figures)
-    assert figures["ron_ohm"] == pytest.approx(2300, rel=1e-3)
     assert figures["ron_p_ax_ohm"] == pytest.approx(ax, rel=1e-3)
+    assert figures["ron_p_by_ohm"] == pytest.approx(by, rel=1e-3)
+    assert figures["ron_n_ay_ohm"] == pytest.approx(ay, rel=1e-3)
     assert figures["ron_n_bx_ohm"] == pytest.approx(bx, rel=1e-3)
 
-    # The N paths differ by 300 in 2150, more than the P paths' 100 in 1050
-    assert figures["path_diff_pct"] == pytest.approx(100 * 300 / 2150, rel=1e-3)
+    # The worst path and the larger spread lie in phase N in the first two cases and in phase P in the last two
+    assert figures["ron_ohm"] == pytest.approx(worst, rel=1e-3)
+    assert figures["path_diff_pct"] == pytest.approx(100 * spread, rel=1e-3)

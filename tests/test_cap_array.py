@@ -11,15 +11,21 @@ from giaprimlib.cells import CAP_SIDES, CAPARRAY_SIZES, capacitors
 from giaprimlib.kits import KITS, load_kit
 from giaprimlib.netlist.render import render
 from giaprimlib.primitives import cap_array
-from layouts import merged, written
+from layouts import Nets, merged, written
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def units_of(tmp_path, kit, name):
-    """Centres (nm) of the MIM units of the written cell, sorted by row then column."""
-    mim = merged(written(tmp_path, kit, name), kit, kit.mim_layers["mim"])
-    return sorted(((polygon.bbox().center().y, polygon.bbox().center().x) for polygon in mim.each()))
+    """Each MIM unit of the written cell as its centre (x, y in nm) and the labelled nets of its top and its plate."""
+    layout = written(tmp_path, kit, name)
+    nets = Nets(layout, kit)
+    plate = nets.layers[kit.check_layers["plate"]]
+    found = []
+    for unit in merged(layout, kit, kit.mim_layers["mim"]).each():
+        centre = unit.bbox().center()
+        found.append(((centre.x, centre.y), nets.name(nets.mim, centre), nets.name(plate, centre)))
+    return found
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -27,29 +33,38 @@ def units_of(tmp_path, kit, name):
 def test_units_dummies_and_centroid(tmp_path, kit_name, name):
     kit = load_kit(kit_name)
     caps = capacitors(kit, name)
-    print(f"counting units and centroids of {kit_name} {name}")
-    grid = cap_array.placement(caps)
-    centres = units_of(tmp_path, kit, name)
-    rows, columns = len(grid), len(grid[0])
-    assert len(centres) == rows * columns
+    print(f"reading units, dummies and centroids of {kit_name} {name} from its drawn nets")
+    units = units_of(tmp_path, kit, name)
+    xs = sorted({x for (x, _), _, _ in units})
+    ys = sorted({y for (_, y), _, _ in units})
+    assert len(units) == len(xs) * len(ys)
+
+    # Each unit's plates name its capacitor, and a dummy has both on the body
+    owner = {(f"TOP_{cap}", f"BOT_{cap}"): cap for cap, _ in caps}
+    owner[("B", "B")] = cap_array.DUMMY
+    places = {}
+    for centre, top, plate in units:
+        assert (top, plate) in owner, (centre, top, plate)
+        places.setdefault(owner[(top, plate)], []).append(centre)
 
     # Every unit of the outer ring is a dummy, and each capacitor has its units
-    ring = grid[0] + grid[-1] + [line[0] for line in grid] + [line[-1] for line in grid]
-    assert set(ring) == {cap_array.DUMMY}
-    flat = [net for line in grid for net in line]
-    for cap, units in caps:
-        assert flat.count(cap) == units, cap
+    ring = [centre for centre, _, _ in units if centre[0] in (xs[0], xs[-1]) or centre[1] in (ys[0], ys[-1])]
+    assert len(ring) == 2 * (len(xs) + len(ys)) - 4
+    assert set(ring) <= set(places[cap_array.DUMMY])
+    for cap, count in caps:
+        assert len(places.get(cap, [])) == count, cap
 
-    # Map the grid onto the drawn units and take each centroid, within a column and a row pitch of the centre
-    ys = sorted({y for y, _ in centres})
-    xs = sorted({x for _, x in centres})
-    pitch = ((xs[-1] - xs[0]) / (columns - 1), (ys[-1] - ys[0]) / (rows - 1))
+    # Centroids exact to the grid, or within a column and a row pitch for an odd count
+    pitch = ((xs[-1] - xs[0]) / (len(xs) - 1), (ys[-1] - ys[0]) / (len(ys) - 1))
     middle = ((xs[0] + xs[-1]) / 2, (ys[0] + ys[-1]) / 2)
-    for cap, _ in caps:
-        places = [(xs[column], ys[row]) for row in range(rows) for column in range(columns) if grid[row][column] == cap]
-        x = sum(place[0] for place in places) / len(places)
-        y = sum(place[1] for place in places) / len(places)
-        assert abs(x - middle[0]) <= pitch[0] and abs(y - middle[1]) <= pitch[1], cap
+    for cap, count in caps:
+        offset = [sum(centre[axis] for centre in places[cap]) / count - middle[axis] for axis in (0, 1)]
+        print(f"  {cap}: {count} units, centroid ({offset[0]:+.1f}, {offset[1]:+.1f}) nm from the array's centre")
+        for axis in (0, 1):
+            if count % 2:
+                assert abs(offset[axis]) <= pitch[axis], (cap, offset)
+            else:
+                assert abs(offset[axis]) < kit.mfg_grid, (cap, offset)
 
 
 def test_caparray_m_schematic_against_written_numbers():

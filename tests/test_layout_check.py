@@ -41,6 +41,72 @@ def edit_gates(layout, kit, end):
     cell.shapes(poly_index).insert(kept)
 
 
+def clear(layout, region, layers):
+    """Remove the given layers (layer, datatype) inside region from the top cell, keeping their texts."""
+    cell = layout.top_cell()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in layers:
+            continue
+        kept = kdb.Region(cell.shapes(index)) - region
+        texts = [shape.text for shape in cell.shapes(index).each() if shape.is_text()]
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
+        for text in texts:
+            cell.shapes(index).insert(text)
+
+
+def drawn(layout, kit, name):
+    index = layout.find_layer(*kit.layer(name))
+    if index is None:
+        raise ValueError(f"the cell has no {name}")
+    return kdb.Region(layout.top_cell().shapes(index))
+
+
+def ring_band(layout, kit):
+    outer, inner = gap.ring_boxes(layout, kit)
+    return kdb.Region(outer) - kdb.Region(inner)
+
+
+def edit_metal_off_tap(layout, kit):
+    """Part the ring's last metal from the tap, leaving contacts on the tap and the metal a closed loop."""
+    band = ring_band(layout, kit)
+    metal = kit.ring_layers[-1]
+    stack = kit.check_layers["stack"]
+    below = stack[stack.index(metal) - 1]
+    if below != stack[0]:
+        clear(layout, band, {kit.layer(below)})
+        return
+
+    # Removing the tap contacts would reach the no-contact branch instead, so the metal is cleared from each
+    # contact, one grid step wider so that no metal edge touches a contact
+    contacts = (drawn(layout, kit, below) & band).sized(kit.mfg_grid)
+    clear(layout, contacts, {kit.layer(metal), kit.layer(metal, "pin")})
+
+
+def edit_outer_strip(layout, kit):
+    """Remove the contacts of the strip left of the first gate of the row."""
+    names = kit.check_layers
+    poly = drawn(layout, kit, names["poly"])
+    row = drawn(layout, kit, names["diff"]).merged().interacting(poly)
+    sides = sorted((row - poly).merged().each(), key=lambda side: side.bbox().center().x)
+    clear(layout, kdb.Region(sides[0]), {kit.layer(names["stack"][0])})
+
+
+def edit_stub_via(layout, kit):
+    """Remove the via at the end of the top stub of the lower left unit of a cap array."""
+    layers = kit.mim_layers
+    stack = kit.check_layers["stack"]
+    mim = drawn(layout, kit, layers["mim"])
+    corner = min(mim.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    top = drawn(layout, kit, layers["top"]).merged().interacting(kdb.Region(corner))
+    via = stack[stack.index(layers["top"]) - 1]
+    cuts = drawn(layout, kit, via).interacting(top).not_interacting(mim)
+    if cuts.is_empty():
+        raise ValueError(f"no {via} found on the top stub of the unit at {corner.bbox().center()}")
+    clear(layout, cuts, {kit.layer(via)})
+
+
 def make_case(tmp_path, kit, case):
     path = build(tmp_path, kit, case["cell"])
     edit = case["edit"]
@@ -61,6 +127,14 @@ def make_case(tmp_path, kit, case):
         metal = kit.ring_layers[-1]
         layers = None if edit == "ring_gap" else {kit.layer(metal), kit.layer(metal, "pin")}
         gap.cut(layout, gap.bottom_gap(outer, inner), layers)
+    elif edit == "ring_contacts":
+        clear(layout, ring_band(layout, kit), {kit.layer(kit.check_layers["stack"][0])})
+    elif edit == "metal_off_tap":
+        edit_metal_off_tap(layout, kit)
+    elif edit == "outer_strip_floated":
+        edit_outer_strip(layout, kit)
+    elif edit == "stub_via_cut":
+        edit_stub_via(layout, kit)
     elif edit in ("left_dummy", "right_dummy"):
         edit_gates(layout, kit, edit.split("_")[0])
     elif edit == "dummy_unit":
@@ -94,12 +168,13 @@ def test_every_built_cell_passes(tmp_path, kit_name):
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
 def test_broken_case_fails_with_its_message(tmp_path, kit_name, case):
     kit = load_kit(kit_name)
-    print(f"{kit_name} {case['name']}: expecting '{case['says']}'")
+    says = case["says"].format(tap=kit.ring_layers[0], metal=kit.ring_layers[-1])
+    print(f"{kit_name} {case['name']}: expecting '{says}'")
     path = make_case(tmp_path, kit, case)
     lines, passed = check.check_file(kit, path)
     print("  " + "; ".join(lines))
     assert not passed
-    assert any(case["says"] in line for line in lines)
+    assert any(says in line for line in lines)
 
 
 def test_command_exit_codes(tmp_path):

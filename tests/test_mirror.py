@@ -3,6 +3,7 @@
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from giaprimlib import DesignError
@@ -10,17 +11,27 @@ from giaprimlib.cells import MIRROR_SIZES
 from giaprimlib.kits import KITS, load_kit
 from giaprimlib.netlist.render import render
 from giaprimlib.primitives import mirror
-from layouts import merged, written
+from layouts import Nets, merged, written
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def gates_of(tmp_path, kit, name):
-    """Centres (nm) of the gates over diffusion, left to right, in the written cell."""
+def fingers_of(tmp_path, kit, name):
+    """Each gate over diffusion of the written cell, left to right, as its centre (nm) and the labelled nets
+    of its left side, its gate and its right side."""
     layout = written(tmp_path, kit, name)
+    nets = Nets(layout, kit)
     names = kit.check_layers
     poly, diff = merged(layout, kit, names["poly"]), merged(layout, kit, names["diff"])
-    return sorted(gate.bbox().center().x for gate in (poly & diff.interacting(poly)).merged().each())
+    gates = sorted((poly & diff.interacting(poly)).merged().each(), key=lambda gate: gate.bbox().center().x)
+    found = []
+    for gate in gates:
+        box = gate.bbox()
+        centre = box.center()
+        left = nets.name(nets.active, kdb.Point(box.left - 10, centre.y))
+        right = nets.name(nets.active, kdb.Point(box.right + 10, centre.y))
+        found.append((centre.x, left, nets.name(nets.poly, centre), right))
+    return found
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -29,22 +40,32 @@ def test_mirror_devices_dummies_and_centroid(tmp_path, kit_name, size):
     kit = load_kit(kit_name)
     values = MIRROR_SIZES[size]
     name = f"{size}_ring"
-    print(f"counting fingers and centroids of {kit_name} {name}")
-    centres = gates_of(tmp_path, kit, name)
-    gates, _ = mirror.finger_plan(values["ratio"], values["fingers"])
-    assert len(centres) == len(gates) == values["fingers"] * sum(values["ratio"]) + 2
-    assert gates[0] is None and gates[-1] is None and all(gate is not None for gate in gates[1:-1])
+    print(f"reading fingers, dummies and centroids of {kit_name} {name} from its drawn nets")
+    fingers = fingers_of(tmp_path, kit, name)
+    assert len(fingers) == values["fingers"] * sum(values["ratio"]) + 2
 
-    # Each device's fingers must centre on the row within one finger pitch
-    pitch = centres[1] - centres[0]
-    middle = (centres[0] + centres[-1]) / 2
-    labels = {gate[0] for gate in gates[1:-1]}
-    assert len(labels) == len(values["ratio"])
-    for label in labels:
-        places = [centre for centre, gate in zip(centres, gates) if gate and gate[0] == label]
-        assert abs(sum(places) / len(places) - middle) <= pitch, label
-    counts = {label: sum(1 for gate in gates if gate and gate[0] == label) for label in labels}
-    assert counts["R"] * values["ratio"][1] == counts["O1"] * values["ratio"][0]
+    # Dummies have their gate on the body and the source on both sides, one at each end of the row
+    dummies = [index for index, (_, _, gate, _) in enumerate(fingers) if gate == "B"]
+    assert dummies == [0, len(fingers) - 1], fingers
+    assert all(fingers[index][1] == fingers[index][3] == "S" for index in dummies), fingers
+
+    # Each finger belongs to the device of the drain beside it
+    drains = {"DR": values["ratio"][0]}
+    drains.update({f"D{index}": term for index, term in enumerate(values["ratio"][1:], 1)})
+    places = {}
+    for centre, left, gate, right in fingers[1:-1]:
+        assert gate == "G" and [left, right].count("S") == 1, (centre, left, gate, right)
+        places.setdefault(right if left == "S" else left, []).append(centre)
+    assert set(places) == set(drains), places
+    for drain, term in drains.items():
+        assert len(places[drain]) == term * values["fingers"], drain
+
+    # Every device centres on the row to the manufacturing grid
+    middle = (fingers[0][0] + fingers[-1][0]) / 2
+    for drain, centres in places.items():
+        offset = sum(centres) / len(centres) - middle
+        print(f"  {drain}: {len(centres)} fingers, centroid {offset:+.1f} nm from the row's centre")
+        assert abs(offset) < kit.mfg_grid, (drain, offset)
 
 
 def test_mirror_m_schematic_against_written_numbers():

@@ -4,22 +4,52 @@ import json
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from giaprimlib import DesignError
 from giaprimlib.cells import RES_LENGTHS, RESARRAY_SIZES, SWITCHQUAD_SIZES
 from giaprimlib.kits import KITS, load_kit
 from giaprimlib.primitives import res_array, switch_quad
-from layouts import merged, written
+from layouts import RES_MARKERS, Nets, merged, written
 
 ROOT = Path(__file__).resolve().parents[1]
-POLY = {"sky130": "poly", "sg13g2": "GatPoly"}
 
 
 def strips_of(tmp_path, kit, name):
-    """Centres (nm) of the resistor strips of the written cell, left to right."""
-    poly = merged(written(tmp_path, kit, name), kit, POLY[kit.name])
-    return sorted(polygon.bbox().center().x for polygon in poly.each())
+    """Each resistor strip of the written cell, left to right, as its centre (nm) and the net of each of its two
+    heads as (cluster, label or None)."""
+    layout = written(tmp_path, kit, name)
+    nets = Nets(layout, kit)
+    body = merged(layout, kit, RES_MARKERS[kit.name])
+    found = []
+    for strip in merged(layout, kit, kit.check_layers["poly"]).each():
+        centre = strip.bbox().center().x
+        heads = list((kdb.Region(strip) - body).each())
+        assert len(heads) == 2, f"strip at x = {centre} nm has {len(heads)} heads"
+        probed = [nets.net(nets.poly, head.bbox().center()) for head in heads]
+        found.append((centre, [(net.cluster_id, net.name or None) for net in probed]))
+    return sorted(found, key=lambda strip: strip[0])
+
+
+def owners(strips):
+    """Labelled end nets of each strip's series chain, found by joining strips through unlabelled heads."""
+    chain = list(range(len(strips)))
+
+    def root(index):
+        while chain[index] != index:
+            index = chain[index]
+        return index
+
+    seen = {}
+    for index, (_, heads) in enumerate(strips):
+        for cluster, label in heads:
+            if label is None:
+                chain[root(index)] = root(seen.setdefault(cluster, index))
+    ends = {}
+    for index, (_, heads) in enumerate(strips):
+        ends.setdefault(root(index), set()).update(label for _, label in heads if label)
+    return [frozenset(ends[root(index)]) for index in range(len(strips))]
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -27,20 +57,40 @@ def strips_of(tmp_path, kit, name):
 def test_strips_dummies_and_centroid(tmp_path, kit_name, name):
     kit = load_kit(kit_name)
     resistors = RESARRAY_SIZES[name]
-    print(f"counting strips of {kit_name} {name}")
-    order = res_array.order(resistors)
-    centres = strips_of(tmp_path, kit, name)
-    assert len(centres) == len(order) == sum(units for _, units, _, _ in resistors) + 2
-    assert order[0] == order[-1] == res_array.DUMMY and res_array.DUMMY not in order[1:-1]
+    print(f"reading strips, dummies and centroids of {kit_name} {name} from its drawn nets")
+    strips = strips_of(tmp_path, kit, name)
+    assert len(strips) == sum(units for _, units, _, _ in resistors) + 2
+    ends = owners(strips)
+
+    # Dummies have both heads on the body, one at each end of the array
+    assert [index for index, nets in enumerate(ends) if nets == {"B"}] == [0, len(strips) - 1], ends
+    assert all(label == "B" for index in (0, -1) for _, label in strips[index][1])
+
+    # Every other strip lies on the chain between one resistor's two end nodes
+    centres = [centre for centre, _ in strips]
     pitch = centres[1] - centres[0]
     middle = (centres[0] + centres[-1]) / 2
-    for resistor, units, _, _ in resistors:
-        places = [centre for centre, owner in zip(centres, order) if owner == resistor]
-        assert len(places) == units
+    resistor_of = {frozenset((first, last)): resistor for resistor, _, first, last in resistors}
+    assert all(nets in resistor_of for nets in ends[1:-1]), ends
+    for resistor, units, first, last in resistors:
+        places = [centre for centre, nets in zip(centres, ends) if nets == {first, last}]
+        assert len(places) == units, resistor
 
-        # Matched resistors share the centre; the T network's arms are not matched
-        if name != "resarray_l":
-            assert abs(sum(places) / len(places) - middle) <= pitch, resistor
+        # Centroid to the grid, or within a pitch for an odd count
+        offset = sum(places) / len(places) - middle
+        print(f"  {resistor}: {units} strips, centroid {offset:+.1f} nm from the array's centre")
+        if units % 2:
+            assert abs(offset) <= pitch, (resistor, offset)
+        else:
+            assert abs(offset) < kit.mfg_grid, (resistor, offset)
+
+        # Each resistor mirrors about the centre, apart from the odd unit of an odd count in the innermost pair.
+        # The generator places the T network's arms in mirrored pairs as well, though they are not matched.
+        single = [centre for index, centre in enumerate(places)
+                  if not any(abs(centre + other - 2 * middle) < kit.mfg_grid
+                             for number, other in enumerate(places) if number != index)]
+        assert len(single) == units % 2, (resistor, single)
+        assert all(abs(centre - middle) <= pitch / 2 for centre in single), (resistor, single)
 
 
 def test_t_network_nodes():
@@ -76,7 +126,11 @@ def test_switch_quad_truth_table(kit_name, size):
     crossed = {frozenset(("A", "Y")), frozenset(("B", "X"))}
     expected = {"P": direct, "PB": direct, "N": crossed, "NB": crossed}
     assert phases(circuit["devices"]) == expected
-    assert phases(circuit["devices"]) != {"P": crossed, "PB": crossed, "N": direct, "NB": direct}
+
+    # The same reading of a quad whose P and N gates are exchanged must not match
+    exchange = {"P": "N", "N": "P", "PB": "NB", "NB": "PB"}
+    exchanged = [(name, drain, exchange.get(gate, gate), *rest) for name, drain, gate, *rest in circuit["devices"]]
+    assert phases(exchanged) != expected
 
     # One dummy at each end of each row, the PMOS twice as wide as the NMOS
     names = [device[0] for device in circuit["devices"]]

@@ -199,7 +199,11 @@ def test_passives_read_both_kits():
               f"drift {passives.tc_ppm():.0f} ppm/K ({passives.drift_source['typ']})")
         assert passives.rc("typ", 27) == pytest.approx(1.0, abs=1e-3)
         assert passives.rc("rcmin", 85) < passives.rc("typ", 27) < passives.rc("rcmax", -40)
-        assert passives.rc("rcmax", -40) > passives.rc("typ", 27) > passives.rc("rcmin", 85)
+
+        # The same order with the corners held and the temperatures exchanged
+        assert passives.rc("rcmin", 27) < passives.rc("typ", 27) < passives.rc("rcmax", 27)
+        for corner in ("rcmin", "typ", "rcmax"):
+            assert passives.rc(corner, 85) < passives.rc(corner, 27) < passives.rc(corner, -40), corner
         assert passives.tc_ppm() < -1000
     assert Passives.load("sky130").drift_source["typ"] == "declared"
     assert Passives.load("sg13g2").drift_source["typ"] == "simulated"
@@ -275,7 +279,8 @@ def test_sized_design_meets_its_own_rules(sized, kit):
     assert all(expected["sndr_worst"] >= 68 for expected in result["expected"].values())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: residual and one adverse step alone take the loop gain past "
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: residual and one adverse step alone take the loop gain past "
                                         "the window's edge on both kits, so no re-trim interval fits")
 @pytest.mark.parametrize("kit", KITS)
 def test_retrim_interval_meets_the_window(sized, kit):
@@ -302,7 +307,7 @@ def one_step_at_the_highest_gain(result):
 
 
 @pytest.mark.parametrize("kit", [pytest.param("sky130"), pytest.param("sg13g2", marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: one step at the highest loop gain lowers the median SQNR by 1.4 dB"))])
+    strict=True, raises=AssertionError, reason="listed miss: one step at the highest loop gain lowers the median SQNR by 1.4 dB"))])
 def test_one_step_at_the_highest_loop_gain(sized, kit):
     outcome = one_step_at_the_highest_gain(sized[kit])
     allowed = sized[kit]["inputs"]["allowed_fs"]

@@ -93,10 +93,15 @@ def figures(text, corner):
     raise ValueError(f"no figures for corner {corner}")
 
 
-@pytest.mark.parametrize("text", ["diffpair_id tt: id_ua=nan", "diffpair_id tt: id_ua", "diffpair_id ss: id_ua=1"])
-def test_figure_parser_refuses_garbled_or_missing_lines(text):
-    print(f"parsing {text!r}")
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("text, message", [
+    ("diffpair_id tt: id_ua=nan", "garbled figures"),
+    ("diffpair_id tt: id_ua", "garbled figures"),
+    ("diffpair_id tt: id_ua=1, id_split1_ua", "garbled figures"),
+    ("diffpair_id ss: id_ua=1", "no figures for corner tt"),
+])
+def test_figure_parser_refuses_garbled_or_missing_lines(text, message):
+    print(f"parsing {text!r}, expecting '{message}'")
+    with pytest.raises(ValueError, match=message):
         figures(text, "tt")
 
 

@@ -1,23 +1,40 @@
 # Layout check cases. Each edits a copy of a built cell, or stands in for a bad file,
 # and names the message that the check must print. Every case runs on both kits.
+# In says, {tap} stands for the kit's ring tap layer and {metal} for the ring's last metal.
 
 [[case]]
 name = "ring_gap_one_contact_pitch"
 cell = "diffpair_m_ring"
 edit = "ring_gap"
-says = "guard ring open"
+says = "guard ring open in {tap}"
 
 [[case]]
 name = "ring_metal_cut_tap_whole"
 cell = "diffpair_m_ring"
 edit = "metal_cut"
-says = "guard ring open"
+says = "guard ring open in {metal}"
 
 [[case]]
 name = "lone_ring_gap"
 cell = "guardring_s"
 edit = "ring_gap"
-says = "guard ring open"
+says = "guard ring open in {tap}"
+
+# Every contact on the ring's tap removed
+[[case]]
+name = "ring_contacts_removed"
+cell = "diffpair_s_ring"
+edit = "ring_contacts"
+says = "guard ring open, no contact on its tap"
+
+# The cut under the ring's last metal removed around the ring (mcon on SKY130). On SG13G2 that cut is the
+# tap contact itself, so the Metal1 is cleared from each contact instead: the contacts stay on the tap and
+# the Metal1 stays a closed loop, but the two no longer touch.
+[[case]]
+name = "ring_metal_off_tap"
+cell = "diffpair_m_ring"
+edit = "metal_off_tap"
+says = "guard ring open, its {metal} is not on the tap's net"
 
 [[case]]
 name = "left_dummy_removed"
@@ -30,6 +47,14 @@ name = "right_dummy_removed"
 cell = "mirror_m_ring"
 edit = "right_dummy"
 says = "dummy missing at the right end"
+
+# The contacts of the strip outside the left dummy removed, so that strip floats while the dummy's gate
+# stays on the body
+[[case]]
+name = "left_dummy_outer_strip_floated"
+cell = "mirror_m_ring"
+edit = "outer_strip_floated"
+says = "dummy missing at the left end"
 
 [[case]]
 name = "ring_taken_away"
@@ -60,3 +85,10 @@ name = "cap_dummy_unit_removed"
 cell = "caparray_s"
 edit = "dummy_unit"
 says = "dummy ring broken"
+
+# The via at the end of the lower left corner unit's top stub removed, so that unit's top plate floats
+[[case]]
+name = "cap_corner_unit_stub_via_cut"
+cell = "caparray_s"
+edit = "stub_via_cut"
+says = "is not tied off"

@@ -48,6 +48,7 @@ NOISE_CURRENTS = (5e-6, 10e-6)
 NOISE_BAND = (1250.0, 20000.0)
 NOISE_BAND_POINTS = 376
 NOISE_SPOTS = {"nv_rthz_1k": (0, 1e3), "nv_rthz_10k": (10, 1e4), "nv_rthz_1meg": (30, 1e6)}
+THERMAL_SPOT_DIVIDER = 10
 CURRENT_TOLERANCE = 0.01
 
 SKY130_PASSIVES = {"typ": ("nom", "typical"), "rcmin": ("low", "low"), "rcmax": ("high", "high")}
@@ -65,6 +66,7 @@ KITS = {
         "nmos": "sky130_fd_pr__nfet_01v8",
         "pmos": "sky130_fd_pr__pfet_01v8",
         "finger": "nf",
+        "flicker_suffix": ".1overf",
         "length_range": (0.15, 20.0),
     },
     "sg13g2": {
@@ -78,6 +80,7 @@ KITS = {
         "nmos": "sg13_lv_nmos",
         "pmos": "sg13_lv_pmos",
         "finger": "ng",
+        "flicker_suffix": "_flicker",
         "length_range": (0.13, 10.0),
     },
 }
@@ -398,7 +401,11 @@ def noise(kit, polarity, length, width, target):
                "print id",
                "ac lin 1 1k 1k",
                "let gm = abs(real(i(Vd)))",
+               "let cgg = abs(imag(i(Vg))) / (2 * pi * 1e3)",
                "print gm",
+               "print cgg",
+               f"let thermal_spot = gm / (2 * pi * cgg * {THERMAL_SPOT_DIVIDER})",
+               "set thermal_spot = $&thermal_spot",
                f"noise v(out) Vg lin {NOISE_BAND_POINTS} {low:g} {high:g}",
                "let band = noise2.inoise_total",
                "print band",
@@ -406,6 +413,12 @@ def noise(kit, polarity, length, width, target):
     for name, (index, _) in NOISE_SPOTS.items():
         control += [f"let {name} = noise3.inoise_spectrum[{index}]", f"print {name}",
                     f"let frequency_{name} = noise3.frequency[{index}]", f"print frequency_{name}"]
+
+    # Read the thermal floor a decade under fT, with every noise generator of the device printed.
+    # Small SKY130 devices still show flicker noise at 1 MHz, and their flicker slope is shallower than 1/f.
+    control += ["noise v(out) Vg lin 1 $thermal_spot $thermal_spot 1",
+                "setplot noise5",
+                "print line all"]
     values = run(kit, title, deck(kit, title, "tt", "typ", 27, circuit, control))
 
     # Check the bias and the spot frequencies before using the figures
@@ -420,7 +433,30 @@ def noise(kit, polarity, length, width, target):
         if abs(scalar(values, f"frequency_{name}", title) / frequency - 1) > 1e-6:
             raise DesignError(f"{title}: the noise point {name} does not fall at {frequency:g} Hz")
         row[name] = scalar(values, name, title) * 1e9
+    row.update(thermal_floor(values, config, row["gm_s"], scalar(values, "cgg", title), title))
     return row
+
+
+def thermal_floor(values, config, gm, cgg, title):
+    """Gate-referred noise at the thermal spot and the part of its power that is flicker noise."""
+    transit = gm / (2 * math.pi * cgg)
+    spot = scalar(values, "frequency", title)
+
+    # Allow for the six digits to which ngspice rounds the substituted spot frequency
+    if spot * THERMAL_SPOT_DIVIDER > transit * 1.001:
+        raise DesignError(f"{title}: the thermal spot at {spot:.4g} Hz is not a decade under fT of {transit:.4g} Hz")
+
+    # Add up the flicker generators in power, because the SG13G2 PSP device prints two of the same name
+    flicker = [finite(value, name, title) for name, found in values.items()
+               if name.startswith("onoise") and name.endswith(config["flicker_suffix"]) for value in found]
+    if not flicker:
+        raise DesignError(f"{title}: ngspice printed no flicker noise generator ending in {config['flicker_suffix']}")
+    total = scalar(values, "onoise_spectrum", title)
+    if total <= 0:
+        raise DesignError(f"{title}: the output noise at the thermal spot is not positive")
+    return {"ft_hz": transit, "thermal_hz": spot,
+            "nv_rthz_thermal": scalar(values, "inoise_spectrum", title) * 1e9,
+            "thermal_flicker_share": sum(value ** 2 for value in flicker) / total ** 2}
 
 
 def ngspice_version():
