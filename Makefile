@@ -8,7 +8,7 @@ PY = $(VENV)/bin/python
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: all check layout-check clean kitdata sizing-report model-speed
+.PHONY: all check layout-check klayout-lvs clean kitdata sizing-report model-speed
 
 all: $(VENV)/.done
 	$(PY) -m giaprimlib.build --kit sky130 --kit sg13g2 --out build
@@ -22,12 +22,17 @@ $(VENV)/.done: pyproject.toml
 check: all
 	$(PY) -m pytest -q tests
 	$(MAKE) layout-check
+	$(MAKE) klayout-lvs
 	scripts/signoff-all.sh signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml signoff/dsm_sky130.toml signoff/dsm_sg13g2.toml
 
 # Guard rings closed and dummies present in every built cell
 layout-check: all
 	$(PY) -m giaprimlib.layout.check sky130 build/sky130/gds/*.gds
 	$(PY) -m giaprimlib.layout.check sg13g2 build/sg13g2/gds/*.gds
+
+# The kit's KLayout LVS deck on every signed-off SG13G2 cell, beside signoff's netgen
+klayout-lvs: all
+	$(PY) -m giaprimlib.layout.klayout_lvs sg13g2 build/sg13g2
 
 # Regenerate the committed kit tables and the sizing report
 kitdata: $(VENV)/.done

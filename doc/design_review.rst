@@ -211,6 +211,44 @@ Cases found while the primitives were signed off on both kits.
      - The head contact is derived from the kit's own sums (licon.1c + li.5, licon.1b + 2 li.5), and the xhigh_po strips use URPM, which Magic reads as xhigh_po (RPM reads as high_po).
      - drc and lvs of the three resistor arrays on SKY130.
 
+Block-level plan
+----------------
+
+Cases found in the plan of the blocks after the primitives had landed, before any block was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The extracted modulator would hold about 550 devices (every finger and dummy counts), and at 21.5 us per device and time point on SG13G2 one sndr run of 4160 cycles would take about 80 minutes of one core.
+     - Blocker
+     - A budget of 200 extracted devices per kit, split by block, the fewest fingers, dummies only on matched rows, the charge phase on a pin, and at most 40 points per period.
+     - Not built yet (each block's device count and cost per point, and the modulator's cost table).
+   * - OTA1 on SG13G2 drives 6.2 pF of parked trim units, so a 5 MHz unity-gain frequency needs more output-stage current than OTA1's whole budget.
+     - Major
+     - OTA1 is budgeted at 2.5 MHz with every unit parked, OTA2 up to 50 uA, and the current table follows gm2 = 2 pi 1.73 f_u C_L.
+     - Not built yet (ota_ac with 31 parked units, and a sizing test of the allocation).
+   * - A SKY130 replica built from smaller cells moves by about 4% against C1 over the capacitor corners, because the MIM's edge term changes with the corner.
+     - Major
+     - The SKY130 replica is a full copy of C1's array at C1's unit, charged from one phase pin (RCPH) for exactly one period.
+     - Not built yet (a sizing test of replica over C1 at the three capacitor corners, and the trim search at the mixed corners).
+   * - The reference path's noise reaches both DAC halves with opposite signs, so unfiltered it adds twice R1's noise power.
+     - Minor
+     - The mirror gates are filtered under 2 kHz by a pseudo-resistor and a capacitor.
+     - Not built yet (the DAC's reference-noise run against 4 x 4kTR1).
+   * - Bottom plates of different capacitors cannot abut, so cells of different groups sit about 1.5 um apart and the first arrays took 2.7 to 3.6 times their MIM area.
+     - Minor
+     - Units of one plate abut at the MIM spacing, the common plate is meshed in the top metal, and the buses run under the units.
+     - Not built yet (the dense-array issue's drc runs and density figures).
+   * - The specification accepts SG13G2 with the kit's KLayout LVS, which had never been run. The deck read "netlists don't match" for ``diffpair_m_ring`` against its ngspice schematic, whose PSP devices are subcircuit calls, and it extracts no device whose terminals all share one net, so shorted dummies of the arrays read as missing.
+     - Major
+     - Every SG13G2 cell has a CDL view from the same template (M, R and C elements, shorted dummies left out), and ``make check`` runs the kit's deck on every signed-off SG13G2 cell and fails on a mismatch.
+     - ``make klayout-lvs`` (18 of 18 signed-off cells match) and ``tests/test_klayout_lvs.py`` (a cut gate, a missing view, a missing deck and an unreadable summary each fail).
+
 Tests that could not fail
 -------------------------
 

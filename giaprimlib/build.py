@@ -22,7 +22,10 @@ def build(kit_name, out):
         print(f"build: {kit_name} {name}")
         design = layout(kit)
         write_gds(design, kit, folder / "gds" / f"{name}.gds", cellname=name)
-        (folder / "netlist" / f"{name}.spice").write_text(render(name, kit, circuit(kit)))
+        schematic = circuit(kit)
+        (folder / "netlist" / f"{name}.spice").write_text(render(name, kit, schematic))
+        if getattr(kit, "cdl_elements", None):
+            (folder / "netlist" / f"{name}.cdl").write_text(render(name, kit, schematic, cdl=True))
         low, high = extent(design)
         width, height = (high - low) / 1000
         status = "signed off" if name in signed else "layout check tests only"

@@ -58,6 +58,9 @@ class Sg13g2(Kit):
 
     mim_model = "cap_cmim"
 
+    # Element letters of the CDL view, as the kit's KLayout LVS reader takes them
+    cdl_elements = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rhigh": "R", "cap_cmim": "C"}
+
     # MIM array layers: plate and top metal, the buses and joins of each plate and the plate cut
     mim_layers = {"mim": "MIM", "plate": "Metal5", "top": "TopMetal1", "plate_cut": "Vmim",
                   "top_bus": "Metal5", "bottom_bus": "Metal4", "top_join": "TopMetal1", "bottom_join": "Metal3"}

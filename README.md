@@ -22,7 +22,7 @@ Two commands do all the set-up.
 | command | what it does |
 |---|---|
 | `make` | creates `.venv/`, installs the package, builds every layout and netlist of both kits from source (today the primitives) into `build/KIT/gds/`, `build/KIT/netlist/` and `build/KIT/report/layout.md`, and sizes the modulator on both kits into `build/KIT/sizing.json` |
-| `make check` | runs `make`, then pytest, then the layout check on every built cell of both kits, then `signoff run` on every configuration under `signoff/`, and prints `signoff/pending` |
+| `make check` | runs `make`, then pytest, then the layout check on every built cell of both kits, then the kit's KLayout LVS on every SG13G2 cell, then `signoff run` on every configuration under `signoff/`, and prints `signoff/pending` |
 
 Each signoff log is kept in `build/signoff-NAME.txt`. The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` accepts it so that work in progress can land. Any other verdict, or a non-zero exit, makes `make check` fail after every configuration has been run.
 
@@ -80,6 +80,14 @@ Extraction cannot see a guard ring with a gap or a row without its dummies, so `
     python -m giaprimlib.layout.check KIT GDS...
 
 It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*` or `switchquad_*` a ring. In a cap array every unit of the outer ring of the grid must be present, with both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
+
+## LVS
+
+Two LVS tools judge the cells. signoff's LVS (Magic extraction and netgen) judges every cell of both kits. On SG13G2 the kit's own KLayout deck (`run_lvs.py` under `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/`) judges every signed-off cell in addition (`make klayout-lvs`):
+
+    python -m giaprimlib.layout.klayout_lvs sg13g2 build/sg13g2
+
+The deck reads MOS devices as M elements, while the ngspice schematics call the PSP models as subcircuits, so every SG13G2 cell also gets a CDL view, `build/sg13g2/netlist/CELL.cdl`, rendered from the same template as its schematic. The view gives MOS devices as M, rhigh as R with the substrate as its third terminal and cap_cmim as C. It leaves out a dummy whose terminals all share one net, because the deck's extractor reports no such device, in the same way that signoff drops shorted dummies. The step runs the deck with `$PYTHON_EXE`, in a folder of its own per cell under `build/sg13g2/klayout-lvs/`, prints one line per cell, and exits with 1 when a cell does not match, the deck cannot run, its summary cannot be read, or a view, the deck or the klayout module is missing. The lone guard rings hold no device, so neither tool can compare them, and the step says so on a line each.
 
 ## Sizing and the behavioural model
 
