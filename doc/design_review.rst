@@ -242,8 +242,8 @@ Cases found in the plan of the blocks after the primitives had landed, before an
      - Not built yet (the DAC's reference-noise run against 4 x 4kTR1).
    * - Bottom plates of different capacitors cannot abut, so cells of different groups sit about 1.5 um apart and the first arrays took 2.7 to 3.6 times their MIM area.
      - Minor
-     - Units of one plate abut at the MIM spacing, the common plate is meshed in the top metal, and the buses run under the units.
-     - Not built yet (the dense-array issue's drc runs and density figures).
+     - Units of one plate abut at the MIM spacing along a row, rows and other plates keep the plate spacing, the common plate of ``caparray_m`` is meshed in the top metal, and the buses run under the units. ``caparray_m`` now takes 2.14 (SKY130) and 1.62 (SG13G2) times the MIM area of its units, guard ring included.
+     - drc of the three arrays and the fault ``cap_array_spacing`` in both primitives configurations, the density column of the layout report with ``tests/test_cap_array.py::test_density_against_hand_calculation``, and the row caparray_m_ratio (worst group within 0.5% of design at every corner).
    * - The specification accepts SG13G2 with the kit's KLayout LVS, which had never been run. The deck read "netlists don't match" for ``diffpair_m_ring`` against its ngspice schematic, whose PSP devices are subcircuit calls, and it extracts no device whose terminals all share one net, so shorted dummies of the arrays read as missing.
      - Major
      - Every SG13G2 cell has a CDL view from the same template (M, R and C elements, shorted dummies left out), and ``make check`` runs the kit's deck on every signed-off SG13G2 cell and fails on a mismatch.

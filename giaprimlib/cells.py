@@ -44,6 +44,8 @@ CAPARRAY_SIZES = {
     "caparray_m": [("C0", None), ("C1", 1), ("C2", 2), ("C4", 4), ("C8", 8), ("C16", 16)],
     "caparray_l": [("A", 32), ("B", 32)],
 }
+# Arrays whose top plates are one net, the integrator capacitor's plate at the OTA output
+COMMON_PLATE = ("caparray_m",)
 # Fixed units of C1 ahead of the trim groups, from the sizing
 CAP_BASE = {"sky130": 22, "sg13g2": 17}
 RING_CLEARANCE = 600
@@ -107,9 +109,10 @@ def catalogue(kit):
                                                                                      name=f"{n}_array"), "n"),
                        lambda k, v=values: res_array.schematic(k, v, RES_LENGTHS[k.name]))
     for name in CAPARRAY_SIZES:
-        cells[name] = (lambda k, n=name: in_ring(k, n, cap_array.generate(k, capacitors(k, n), CAP_SIDES[k.name],
-                                                                          name=f"{n}_array"), "n"),
-                       lambda k, n=name: cap_array.schematic(k, capacitors(k, n), CAP_SIDES[k.name]))
+        common = name in COMMON_PLATE
+        cells[name] = (lambda k, n=name, c=common: cap_array.generate(k, capacitors(k, n), CAP_SIDES[k.name], name=n,
+                                                                      common=c),
+                       lambda k, n=name, c=common: cap_array.schematic(k, capacitors(k, n), CAP_SIDES[k.name], common=c))
     return cells
 
 
@@ -121,3 +124,11 @@ def capacitors(kit, name):
 def signed_off(kit):
     """Cells in the signoff lists; a lone ring holds no device, so it is signed off around a pair."""
     return [name for name in catalogue(kit) if not name.startswith("guardring")]
+
+
+def drawn_density(kit, name):
+    """Drawn area of a cap array over the MIM area of its active units."""
+    layout, _ = catalogue(kit)[name]
+    low, high = extent(layout(kit))
+    units = sum(count for _, count in capacitors(kit, name))
+    return float((high[0] - low[0]) * (high[1] - low[1]) / (units * CAP_SIDES[kit.name] ** 2))

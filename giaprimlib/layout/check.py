@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as kdb
@@ -134,25 +135,41 @@ class Cell:
         return len(rows)
 
     def units(self):
-        """Every place on the outer ring of the unit grid holds a MIM whose plates are both on a tap's net."""
+        """Every active unit faces a tied-off dummy on each side, along its whole edge."""
         names = self.kit.check_layers
-        mims = list(self.regions[names["mim"][0]].merged().each())
-        if not mims:
+        boxes = [polygon.bbox() for polygon in self.regions[names["mim"][0]].merged().each()]
+        if not boxes:
             raise LayoutFault(f"{self.name}: no unit array found")
-        xs = sorted({polygon.bbox().center().x for polygon in mims})
-        ys = sorted({polygon.bbox().center().y for polygon in mims})
-        found = {(polygon.bbox().center().x, polygon.bbox().center().y) for polygon in mims}
-        ring = [(x, y) for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])]
-        for x, y in ring:
-            where = f"({x / 1000:.3f}, {y / 1000:.3f})"
-            if (x, y) not in found:
-                raise LayoutFault(f"{self.name}: dummy ring broken, no unit at {where}")
-            point = kdb.Point(x, y)
+
+        # Tied-off MIMs are dummies; the unit is the commonest size of the rest, and any other size is a dummy
+        # whose tie is broken
+        dummies, active = [], []
+        for box in boxes:
+            point = box.center()
             top = self.net(self.regions[names["mim"][0]], point)
             plate = self.net(self.regions[names["plate"]], point)
-            if top not in self.tap_nets or plate not in self.tap_nets:
-                raise LayoutFault(f"{self.name}: dummy ring broken, the unit at {where} is not tied off")
-        return len(ring)
+            (dummies if top in self.tap_nets and plate in self.tap_nets else active).append(box)
+        if not active:
+            raise LayoutFault(f"{self.name}: no unit array found")
+        unit = Counter((box.width(), box.height()) for box in active).most_common(1)[0][0]
+        for box in active:
+            if (box.width(), box.height()) != unit:
+                point = box.center()
+                raise LayoutFault(f"{self.name}: dummy edge broken, the piece at ({point.x / 1000:.3f}, "
+                                  f"{point.y / 1000:.3f}) is not tied off")
+
+        # Look past each unit on all four sides for a dummy that covers its whole edge
+        sides = {"left": lambda dummy, box: dummy.right <= box.left and dummy.bottom <= box.bottom and dummy.top >= box.top,
+                 "right": lambda dummy, box: dummy.left >= box.right and dummy.bottom <= box.bottom and dummy.top >= box.top,
+                 "below": lambda dummy, box: dummy.top <= box.bottom and dummy.left <= box.left and dummy.right >= box.right,
+                 "above": lambda dummy, box: dummy.bottom >= box.top and dummy.left <= box.left and dummy.right >= box.right}
+        for box in active:
+            for side, faces in sides.items():
+                if not any(faces(dummy, box) for dummy in dummies):
+                    point = box.center()
+                    raise LayoutFault(f"{self.name}: dummy edge broken, no dummy {side} the unit at "
+                                      f"({point.x / 1000:.3f}, {point.y / 1000:.3f})")
+        return len(dummies)
 
 
 def check_file(kit, path):
@@ -179,7 +196,7 @@ def check_file(kit, path):
             rings = found.rings() if ring_needed else 0
             units = found.units() if units_needed else 0
             text = f"{cell.name}: ok, {rows} rows with dummies, {rings} closed rings"
-            lines.append(text + (f", {units} dummy units around the array" if units_needed else ""))
+            lines.append(text + (f", {units} dummies around the array" if units_needed else ""))
         except LayoutFault as fault:
             lines.append(str(fault))
             passed = False

@@ -10,14 +10,16 @@ ENVIRONMENT = Environment(loader=PackageLoader("giaprimlib", "netlist/templates"
 
 def render(name, kit, circuit, template="primitive.spice.j2", cdl=False):
     """The ngspice schematic of a cell, or with cdl its CDL view, where each device is a primitive element."""
-    values = {"devices": [], "children": [], "model": "", "w": 0, "l": 0}
+    values = {"devices": [], "children": [], "model": "", "w": 0, "l": 0, "sizes": {}}
     values.update(circuit)
     if "size" not in values:
         values["size"] = f"W={values['w'] / 1000:g}{kit.size_unit} L={values['l'] / 1000:g}{kit.size_unit}"
     if cdl:
         # The kit's extractor reports no device whose terminals all share one net, so a shorted dummy is left out
-        values["devices"] = [cdl_device(kit, device, values["model"]) for device in values["devices"]
-                             if len(set(terminals(kit, device))) > 1]
+        kept = [device for device in values["devices"] if len(set(terminals(kit, device))) > 1]
+        values["devices"] = [cdl_device(kit, device, values["model"]) for device in kept]
+        values["sizes"] = {new[0]: values["sizes"][old[0]] for old, new in zip(kept, values["devices"])
+                           if old[0] in values["sizes"]}
     return ENVIRONMENT.get_template(template).render(name=name, kit=kit.name, unit=kit.size_unit, **values)
 
 

@@ -13,6 +13,8 @@ from giaprimlib import DesignError
 from giaprimlib.behavioural.loop import simulate
 from giaprimlib.behavioural.study import SETTLE, RECORD, peaks, sqnr, sqnr_over_starts, starting_states
 from giaprimlib.behavioural.trim import code_steps
+from giaprimlib.cells import drawn_density
+from giaprimlib.kits import load_kit
 from giaprimlib.sizing import description as blocks
 from giaprimlib.sizing import loopgain, trim
 from giaprimlib.sizing.__main__ import commit
@@ -163,7 +165,6 @@ ALLOCATED = {"sky130": {"OTA1": 30, "OTA2": 15, "comparator, latch, drivers, div
              "sg13g2": {"OTA1": 30, "OTA2": 15, "comparator, latch, drivers, divide-by-two, trim comparator": 6,
                         "bias": 5}}
 V_TO_I_AMPLIFIER = 2e-6
-CAP_OVERHEAD = 1.5
 RESISTOR_PITCH_UM = 1.6
 RESISTOR_HEADS_UM = 3.0
 
@@ -212,7 +213,7 @@ def budgets(kit, description, result):
     codes = trim_result["fixed_units"] + 2 ** trim_result["bits"] - 1
     capacitance = 2 * codes * trim_result["unit"] * (parts["c1_f"] + parts["c2_f"]) \
         + codes * trim_result["unit"] * parts["replica_f"]
-    cap_area = capacitance * 1e15 / area * CAP_OVERHEAD
+    cap_area = capacitance * 1e15 / area * drawn_density(load_kit(kit), "caparray_m")
     units = (2 * parts["r1_units"] + parts["r_ref_units"] + 2 * parts["r2_units"]
              + 2 * (parts["t_series_units"] + parts["t_arm_units"] + parts["t_shunt_units"]) + parts["string_units"])
     resistor_area = units * (parts["r_unit_length_um"] + RESISTOR_HEADS_UM) * RESISTOR_PITCH_UM
@@ -383,8 +384,10 @@ def kit_section(kit, description, result, tables, stamp):
     lines.append(table(("block", "current (uA)"), rows))
     capacitance, cap_area = area["capacitors"]
     units, resistor_area = area["resistors"]
+    density = drawn_density(load_kit(kit), "caparray_m")
     lines.append(f"The capacitor arrays at their largest code hold {capacitance * 1e12:.1f} pF, about "
-                 f"{cap_area:,.0f} um2 with {CAP_OVERHEAD} times the MIM area for the dummy ring and spacing. The "
+                 f"{cap_area:,.0f} um2 at the drawn density of caparray_m, {density:.2f} times the MIM area of its "
+                 "active units with its dummy edge, buses and guard ring. The "
                  f"{units} resistor units take about {resistor_area:,.0f} um2 at a {RESISTOR_PITCH_UM} um strip pitch. "
                  "The layout issues replace these estimates with drawn areas.\n")
     rows = [("sndr", "68 dB", f"{min(e['sndr_worst'] for e in result['expected'].values()):.1f} dB at the worst start",

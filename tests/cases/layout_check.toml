@@ -80,15 +80,16 @@ cell = "diffpair_s"
 edit = "missing"
 says = "no such file"
 
+# The strip of the dummy edge at the lower left corner removed
 [[case]]
-name = "cap_dummy_unit_removed"
+name = "cap_dummy_edge_piece_removed"
 cell = "caparray_s"
 edit = "dummy_unit"
-says = "dummy ring broken"
+says = "dummy edge broken, no dummy below"
 
-# The via at the end of the lower left corner unit's top stub removed, so that unit's top plate floats
+# The cuts from the top metal down to the plate in the ties of that strip removed, so its top plate floats
 [[case]]
-name = "cap_corner_unit_stub_via_cut"
+name = "cap_dummy_edge_tie_cut"
 cell = "caparray_s"
 edit = "stub_via_cut"
 says = "is not tied off"

@@ -62,8 +62,8 @@ class Sg13g2(Kit):
     cdl_elements = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rhigh": "R", "cap_cmim": "C"}
 
     # MIM array layers: plate and top metal, the buses and joins of each plate and the plate cut
-    mim_layers = {"mim": "MIM", "plate": "Metal5", "top": "TopMetal1", "plate_cut": "Vmim",
-                  "top_bus": "Metal5", "bottom_bus": "Metal4", "top_join": "TopMetal1", "bottom_join": "Metal3"}
+    mim_layers = {"mim": "MIM", "plate": "Metal5", "top": "TopMetal1", "plate_cut": "Vmim", "landing": "Metal4",
+                  "track": "Metal3", "top_join": "Metal5"}
     metal_stack = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
     strip_layer = "Metal1"
@@ -224,10 +224,12 @@ class Sg13g2(Kit):
         side = max(rule("Mim.a"), snap_up(math.ceil((rule("Mim.f") * 1000) ** 0.5), self.mfg_grid))
 
         # The kit's own MIM spaces its plate cuts at twice TV1.b
+        # Plates are wider than 10 um, so two of them keep the wide-metal space; the kit states no
+        # space from a Metal5 cut to the MIM, so that cut keeps to the plate's own enclosure band
         return {"side": side, "plate_enclosure": rule("Mim.c"), "cut": rule("TV1.a"),
                 "cut_space": 2 * rule("TV1.b"), "cut_enclosure": rule("Mim.d"), "top_enclosure": rule("TV1.d"),
-                "plate_space": rule("Mim.b"), "mim_space": rule("Mim.b"), "bus_to_plate": rule("Mn.e"),
-                "top_to_mim": rule("Mim.e")}
+                "plate_space": rule("Mn.f"), "mim_space": rule("Mim.b"), "top_to_mim": rule("Mim.e"),
+                "plate_via_clear": 0, "top_via_clear": rule("Mim.e"), "dummy_width": rule("Mim.a")}
 
     # Unit resistor: rhigh at its least width, one contact in each head because Rhi.d holds every head
     # contact at exactly its distance from the SalBlock

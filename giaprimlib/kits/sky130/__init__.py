@@ -53,8 +53,8 @@ class Sky130(Kit):
     mim_model = "sky130_fd_pr__cap_mim_m3_1"
 
     # MIM array layers: plate and top metal, the buses and joins of each plate and the plate cut
-    mim_layers = {"mim": "capm", "plate": "met3", "top": "met4", "plate_cut": "via3",
-                  "top_bus": "met3", "bottom_bus": "met4", "top_join": "met4", "bottom_join": "met3"}
+    mim_layers = {"mim": "capm", "plate": "met3", "top": "met4", "plate_cut": "via3", "landing": "met2",
+                  "track": "met1", "top_join": "met3"}
     metal_stack = ("met1", "met2", "met3", "met4")
 
     # Routing widths and the pitch of horizontal met1 tracks
@@ -208,10 +208,12 @@ class Sky130(Kit):
     def mim_rules(self):
         """MIM unit numbers (nm): least side, plate enclosure, plate cut size, space and enclosure by the MIM,
         and the space that separates two plates."""
+        # Magic states the via2 and via3 spaces to the MIM less the cut's own enclosure
         return {"side": rule("capm.1"), "plate_enclosure": rule("capm.3"), "cut": rule("via3.1_a"),
                 "cut_space": rule("via3.2"), "cut_enclosure": rule("capm.4"), "top_enclosure": rule("via3.5"),
-                "plate_space": rule("capm.2b"), "mim_space": rule("capm.2a"), "bus_to_plate": rule("capm.2b_a"),
-                "top_to_mim": 0}
+                "plate_space": rule("capm.2b"), "mim_space": rule("capm.2a"), "top_to_mim": 0,
+                "plate_via_clear": rule("capm.8-via2.4") + rule("via2.4"), "top_via_clear": rule("capm.5"),
+                "dummy_width": rule("capm.1")}
 
     # Unit resistor: xhigh_po at its narrowest model width, heads contacted to li1
     res_model = "sky130_fd_pr__res_xhigh_po_0p35"

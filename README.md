@@ -40,7 +40,7 @@ The diff pair, mirror, cap array, resistor array, switch quad and guard ring gen
 | `mirror_m_ring` | NMOS 1:4 mirror for the OTA bias at a 10 uA reference, W 2 um, L 1 um, 2 fingers for the reference and 8 for the output (O O R O O) | yes |
 | `mirror_l_ring` | PMOS reference plus four 1:1 outputs, the DAC's source pattern at about 1 uA, W 1 um, L 4 um, 4 fingers per device (D4 D3 D2 D1 R R D1 D2 D3 D4), in an n-well ring | yes |
 | `caparray_s` | two capacitors of 4 units (A, B) | yes |
-| `caparray_m` | C1 of the sizing: a base of 22 units (SKY130) or 17 units (SG13G2) and five binary trim groups of 1, 2, 4, 8 and 16 units, the trim switches left for the block | yes |
+| `caparray_m` | C1 of the sizing: a base of 22 units (SKY130) or 17 units (SG13G2) and five binary trim groups of 1, 2, 4, 8 and 16 units, with one top plate (TOP, the OTA output side) and a bottom plate of each group (BOT_C0 to BOT_C16, the switch side), the trim switches left for the block | yes |
 | `caparray_l` | two capacitors of 32 units (A, B) | yes |
 | `resarray_s` | two matched resistors of 4 units (A1 to A2, B1 to B2), interleaved B A B A A B A B | yes |
 | `resarray_m` | R1 of the sizing on both sides, 5 units each (P1 to P2, N1 to N2) | yes |
@@ -50,7 +50,37 @@ The diff pair, mirror, cap array, resistor array, switch quad and guard ring gen
 
 signoff's LVS refuses a cell whose schematic holds no device, and a lone ring holds none. Each ring size is therefore signed off around the pair of the same size. The lone rings are still built, because the ring tests and the layout check's tests use them.
 
-The cap arrays use one unit per kit, the unit of C1 in the sizing: a square MIM of 6.00 um (cap_mim_m3_1, 75.6 fF) on SKY130 and of 11.45 um (cap_cmim, 198.5 fF) on SG13G2, from the kit table's capacitance per area and per perimeter. The units sit in mirrored row pairs with a ring of dummy units, whose plates are tied to the guard ring. Each capacitor's units are placed in pairs mirrored through the array's centre, and at most two capacitors with an odd unit count can share the central pair. Every unit has the same stubs: the top plate runs into the channel inside its row pair and the bottom plate into the channel between pairs, where each capacitor has one bus. A dummy bus at each edge of every channel shields the capacitor buses from the plates. The top buses are joined at the left edge and the bottom buses at the right edge.
+The cap arrays use one unit per kit, the unit of C1 in the sizing: a square MIM of 6.00 um (cap_mim_m3_1, 75.6 fF) on SKY130 and of 11.45 um (cap_cmim, 198.5 fF) on SG13G2, from the kit table's capacitance per area and per perimeter. Each unit is mirrored through the array's centre, and at most two capacitors with an odd unit count can share the centre. Along a row, units of one capacitor abut at the MIM spacing on one bottom plate, and units of different capacitors sit two plate enclosures and the plate spacing apart. The rows are one plate spacing apart, and each plate reaches under its units for a row of cuts down to the landing metal (met2 on SKY130, Metal4 on SG13G2), where a stub from each unit runs to its capacitor's track under the row (met1, Metal3). The tracks end at a join of each capacitor to the right of the array, the pins BOT_NAME. Every unit has the same cuts, landing bar, stub and via. No routing channel runs between the rows.
+
+| unit pitch (um) | SKY130 | SG13G2 | rules |
+|---|---|---|---|
+| within one plate | 6.84 | 12.05 | MIM side and MIM spacing (capm.2a, Mim.b) |
+| between plates | 7.48 | 13.25 | side, two plate enclosures and the plate spacing (capm.3 and capm.2b; Mim.c and M5.f, both plates being wider than 10 um) |
+| between rows | 7.745 | 13.25 | side, the plate's reach under the unit, the plate spacing and one enclosure; on SKY130 the plate's via2 keeps 0.14 um from the MIM (Magic's capm.8), so the plate reaches 0.405 um under the unit |
+
+In `caparray_m` every top plate is the one net TOP. The top-metal pads (met4, TopMetal1) are joined along each row, by a bar at the top of the pads on SKY130 and by the whole pad height on SG13G2, where the pads stand closer than TopMetal1's spacing, and rows are linked wherever a unit lies over one of the row below, so the top plate is one mesh. Rows leave the mesh at their left end for one join in the top metal, the pin TOP. `caparray_s` and `caparray_l` have both plates of each capacitor on pins of their own. There each row carries one capacitor, rows in mirrored pairs (B A A B and B B A A A A B B), and each row's top plates leave at its left end through a cut to a join in the plate metal (met3, Metal5), one for each capacitor. That routing costs a join line per capacitor at the left edge and gives up mirroring along x, which these arrays do not need because their units abut in whole rows.
+
+The dummy edge is a MIM piece at each end of every row and a strip above and below, each at the spacing between plates from the units, so every edge unit faces a MIM edge at the same distance as at a group boundary inside the array. The pieces and strips are drawn at the kit's least MIM width (1.0 um, capm.1; 1.14 um, Mim.a), because a neighbour acts on a unit's edge through the etch environment within that spacing, and a wider dummy only takes area. A filler unit, where the grid has places to spare, sits at a row end and shares the plate of the piece beside it. Each dummy's top plate is tied to its own plate through a cut outside the MIM, and the plate through a stack to the substrate guard ring that the array draws around itself.
+
+The density of a cap array is its drawn area, guard ring included, over the MIM area of its active units (`build/KIT/report/layout.md`):
+
+| cell | SKY130 | SG13G2 | aim |
+|---|---|---|---|
+| `caparray_s` | 3.05 | 2.42 | none |
+| `caparray_m` | 2.14 | 1.62 | 2.2 and 2.0 |
+| `caparray_l` | 1.92 | 1.55 | 2.5 |
+
+What is left over the MIM area is mostly the perimeter: the dummy edge, its ties, the joins on both sides and the guard ring take about 5 um on each side of the units on SKY130, and the row gaps carry the plates' cut bands. `caparray_m` on SKY130 is a grid of 5 rows of 11, because its lone odd group needs the true centre of an odd grid, and such a long array has more perimeter than a square one.
+
+The trim groups of `caparray_m` are measured after extraction by the bench `caparray_groups`, with the common plate driven at 1 MHz and every switch-side net held, and the post script `giaprimlib/measure/caparray.py` gives each group over the 1-unit group against its design count. The switch-side parasitic of a group is what its net sees besides its own capacitor, with every other net held, and it loads the summing node when the group is switched in. The table gives both, from `signoff sim signoff/primitives_KIT.toml caparray_groups` on the arrays of this text, beside the channel layout of 1bcb8c3 measured with the same bench and its per-group top plates tied together. The parasitics come from capacitance-only extraction and do not change with the corner.
+
+| | SKY130 now | SKY130 at 1bcb8c3 | SG13G2 now | SG13G2 at 1bcb8c3 |
+|---|---|---|---|---|
+| worst group error, tt / ss_hot_rcmin / ff_cold_rcmax (%) | 0.30 / 0.34 / 0.26 (C16) | 0.09 / 0.10 / 0.08 (C16) | 0.35 / 0.39 / 0.32 (C16) | 0.41 / 0.45 / 0.37 (C16) |
+| switch-side parasitic of C0, C1, C2, C4, C8, C16 (fF) | 72.7, 11.7, 18.6, 26.1, 51.7, 60.0 | 178.9, 140.9, 144.4, 150.7, 162.5, 180.2 | 104.9, 14.9, 46.9, 70.2, 75.1, 99.1 | 423.0, 391.9, 398.0, 409.4, 431.4, 463.4 |
+| common plate besides the groups (fF) | 17.1 | not measured | 40.2 | not measured |
+
+The one-unit group stands between plates of other groups on both sides, where the units of the larger groups share plates along their runs. It reads about 0.3% low against them on SKY130 and about 0.35% high on SG13G2, inside the row of 0.5%.
 
 The resistor arrays use the sizing's unit resistor: xhigh_po 0.35 um wide and 13.585 um long (100 kOhm) on SKY130, and rhigh 0.5 um wide and 15.345 um long (50 kOhm) on SG13G2. Each resistor is a serpentine of unit strips joined head to head on first metal, and the strips are mirrored about the array's centre with a tied-off dummy strip at each side. The switch quad is an NMOS row X-P-A-N-Y-P-B-N-X over a mirrored PMOS row of the same chain with gates PB and NB, so phase P (with PB low) joins A to X and B to Y, and phase N (with NB low) joins A to Y and B to X. The strip rails of the two rows face each other and are joined one metal up.
 
@@ -64,6 +94,7 @@ Every mirror is one row of two-finger units laid out as a palindrome, so each de
 | `diffpair_m_imbalance` | 0.4% (SKY130), 0.2% (SG13G2) | 1.5 times the worst reading of the drawn pair, extracted with wire resistance |
 | `caparray_s_ratio` | 0.995 to 1.005 | capacitance of B over A in `caparray_s`, top plate driven and bottom plate held, at 1 MHz |
 | `caparray_s_a_value`, `caparray_s_b_value` | 261 to 369 fF (SKY130), 715 to 925 fF (SG13G2) | four units from the kit's low-cap corner to its high-cap corner, with 6% more above for the wiring |
+| `caparray_m_ratio` | at most 0.5% | the worst trim group of `caparray_m` against its design count, each group's capacitance over the 1-unit group's |
 | `resarray_s_ratio` | 0.995 to 1.005 | resistance of B over A in `resarray_s`, 10 mV across each |
 | `resarray_s_a_value`, `resarray_s_b_value` | 333 to 470 kOhm (SKY130), 128 to 297 kOhm (SG13G2) | four units from the kit table's low-resistance corner at 85 C to its high corner at -40 C, 2% either side |
 | `switchquad_m_ron` | at most 8.7 kOhm (SKY130), 4.5 kOhm (SG13G2) | 1.5 times the worst reading of the drawn quad at VCM, with wire resistance |
@@ -71,7 +102,7 @@ Every mirror is one row of two-finger units laid out as a palindrome, so each de
 | `mirror_m_ratio` | 3.96 to 4.04 | 1% of the design ratio of `mirror_m_ring`, with the output drain at the reference drain voltage and wire resistance |
 | `CELL_area` | drawn area plus 10% | the drawing |
 
-The fault `diffpair_source_strap_cut` cuts one source strip of the pair to a single contact in a copy, and the imbalance row must fail on it. The fault `cap_array_spacing` cuts the gap between neighbouring unit plates to a quarter of the kit's rule in a copy, and drc must fail. The fault `guard_ring_gap` cuts 0.4 um out of the bottom side of the ring of `diffpair_m_ring` in a copy of the built GDS, and the layout check must say "guard ring open".
+The fault `diffpair_source_strap_cut` cuts one source strip of the pair to a single contact in a copy, and the imbalance row must fail on it. The fault `cap_array_spacing` places the units that share a plate at a quarter of the kit's MIM spacing in a copy, and drc must fail. The fault `guard_ring_gap` cuts 0.4 um out of the bottom side of the ring of `diffpair_m_ring` in a copy of the built GDS, and the layout check must say "guard ring open".
 
 ## Layout check
 
@@ -79,7 +110,7 @@ Extraction cannot see a guard ring with a gap or a row without its dummies, so `
 
     python -m giaprimlib.layout.check KIT GDS...
 
-It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*` or `switchquad_*` a ring. In a cap array every unit of the outer ring of the grid must be present, with both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
+It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*` or `switchquad_*` a ring. In a cap array every unit must face a MIM of the dummy edge on each of its four sides, along its whole edge, and every MIM of another size than the unit must have both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
 
 ## LVS
 
