@@ -11,8 +11,8 @@ export OMP_NUM_THREADS = 1
 .PHONY: all check layout-check klayout-lvs clean kitdata sizing-report model-speed
 
 all: $(VENV)/.done
-	$(PY) -m giaprimlib.build --kit sky130 --kit sg13g2 --out build
 	$(PY) -m giaprimlib.sizing --kit sky130 --kit sg13g2 --out build
+	$(PY) -m giaprimlib.build --kit sky130 --kit sg13g2 --out build
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

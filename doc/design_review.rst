@@ -3,7 +3,7 @@ Design review
 
 The modulator's loop, budgets and checks were examined for failing cases, first before any design work and again after the trim and noise changes, and each case below was mended in "giaprimlib architecture" (sections Specification, Modulator, Budgets, Benches and figures, Sign-off and CI budget) or in the sizing. A later group of cases comes from a review of the sizing itself. The table gives the case that failed, how severe it was, the change that mends it (or the reason for none), and the test or run that covers it. Where that test or run is not built yet, the row says so and ``signoff/pending`` holds the item.
 
-The sizing figures quoted here are those of ``doc/sizing.rst``, which names the command and commit that made them.
+The sizing figures quoted here are those of Modulator sizing, which names the command and commit that made them.
 
 Plan of the loop and budgets
 ----------------------------
@@ -214,7 +214,7 @@ Cases found while the primitives were signed off on both kits.
 Block-level plan
 ----------------
 
-Cases found in the plan of the blocks after the primitives had landed, before any block was drawn.
+Cases found in the architecture of the blocks after the primitives had landed, before any block was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -286,4 +286,93 @@ A mutation audit of the suite at 1bcb8c3 planted one bug at a time in a copy and
      - Minor
      - The test asks for under -1000 ppm/K and a cold-to-hot ratio over 1.1 on both kits, with SKY130 a listed miss, and every xfail names ``raises=AssertionError``.
      - ``tests/test_kitdata.py`` and ``tests/test_sizing.py``.
+
+OTA
+---
+
+Cases found while OTA1 and OTA2 were drawn, extracted and run at the corners and the crossings on both kits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With one modulator unit as nulling resistor (100 kOhm on SKY130), gm1 RZ came near 1 at the cold corners, the gain above the zero flattened near unity and the crossing ran out past the second pole. The extracted OTAs read 13 to 36 degrees of phase margin at ff.
+     - Major
+     - A two-strip resistor array of its own length in each OTA, at RZ = k / gm2 with k of 5 to 7.
+     - The ``ota1_phase`` and ``ota2_phase`` rows, and ``tests/test_ota.py`` (RZ from sheet and heads against k / gm2).
+   * - ``make`` built the cells before it sized the modulator, so the OTAs were drawn from the previous sizing, and a clean clone had no sizing to draw them from.
+     - Major
+     - The sizing runs first.
+     - ``.ci/run`` on a clean clone.
+   * - A 13.9 um PMOS finger of the SKY130 ota2 output pair broke LU.3 (every P-diffusion within 15 um of an n-tap).
+     - Minor
+     - Fingers are at most 13 um wide on SKY130.
+     - signoff DRC of ``ota2``.
+   * - A 1.11 um bar of met4 between two wide cap plates broke met4.5a in the SKY130 ota1, while the 1.26 um bars of the primitive arrays passed.
+     - Minor
+     - Two plates closer than three wide-metal spaces are joined by a whole strip. The primitive arrays are unchanged, shape for shape.
+     - signoff DRC of ``ota1`` and of the primitive arrays.
+   * - The ac bench of the SKY130 ota2 settled at a false operating point at ff, 85 C and 1.98 V, with the supply current reversed. The swing bench settles wrongly when its outputs are given a start.
+     - Minor
+     - The ac bench starts its outputs at VCM, the swing bench does not.
+     - The crossings of Runs at the crossings, section OTA.
+   * - The unity-gain frequency fell short at ff with 85 C, a crossing that the configured corners do not hold, because the input pair sits in weak inversion (2.29 and 6.79 MHz on SKY130).
+     - Major
+     - On SKY130 a higher gm1 / 2 pi Cc, a larger RZ on OTA1, and a larger output stage with lower sense resistors on OTA2. On SG13G2 the case is listed.
+     - The crossings, and ``crossings:sg13g2`` in ``signoff/pending``.
+   * - At ff with the lowest RC the phase margin falls to 56 to 57 degrees on both kits, because Cc is smallest where gm1 is largest.
+     - Major
+     - None kept. A larger RZ lifted SKY130 OTA1 to 59.5 degrees but took OTA2 to 47.8 degrees. Listed.
+     - The crossings, and ``crossings:sky130`` and ``crossings:sg13g2``.
+   * - On SG13G2 the supply current reaches 1.6 times its design at ss and -40 C, because the 0.35 um bias fingers and the 6 to 7 um sinks see different narrow-width threshold shifts.
+     - Major
+     - None yet. Wider bias fingers raised the current further, because the sizing then drew more sink fingers. Listed.
+     - The crossings, and ``crossings:sg13g2``.
+   * - Two stages of SG13G2 low-voltage devices at 1.08 V give 53.7 (OTA1) and 55.8 dB (OTA2) at ss, under 70 and 60 dB.
+     - Major
+     - None yet. Cascodes on the first stage reach 73 to 76 dB at schematic level only within a gate window of about 0.7 to 0.8 V, and no bias that holds it over the corners is built. Listed with the swing gain and the OTA1 noise.
+     - ``ota1_gain``, ``ota2_gain``, ``ota1_swing_gain`` and ``ota1_noise`` of ``dsm_sg13g2`` in ``signoff/pending``.
+   * - signoff refuses a pending row under which nothing fails, so a row for a cell that is not laid out yet (``dsm_sky130:lvs:comparator``) fails the run.
+     - Minor
+     - The cells not built yet (``comparator``, ``trim_comparator``, ``dac``, ``dsm``) are named in the reasons of the specification rows that their benches will measure.
+     - ``signoff run`` on both dsm configurations.
+   * - The sizing's current table used the allocations of 30 and 15 uA for the OTAs.
+     - Minor
+     - It takes the most that each extracted OTA draws at the three corners of its ac bench.
+     - ``tests/test_ota_benches.py`` (the reading of each corner's supply current) and Modulator sizing.
+
+A reviewer given only the specification, the budgets and the change (OTA2 at 7.5 MHz or more, the nulling resistor in an array of its own at k / gm2, the 13 um finger limit, the whole top-metal join, four sense units on the SKY130 OTA2 and the measured OTA currents in the current table) found the following cases, run on the schematic OTAs and a rough loop model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The SG13G2 OTA2 is slowest and draws most at the same corner (ss_hot_rcmin, 7.6 MHz and 48.6 uA). Both rise with IBIAS, so a bias 1.6% low fails the unity-gain frequency and 2.3% high fails the current.
+     - Major
+     - None yet. The bias block that feeds IBIAS is not built, and it must hold the current within these bounds or the OTA must gain margin. The case is kept for the bias block's issue.
+     - Not built yet: ``ota2_ac`` at the three corners with IBIAS at plus and minus 5%.
+   * - The loop entry of the block description still holds OTA2 at 20 MHz and DAC2 at 1.5 c. A rough loop with OTA2 at 7.5 MHz loses 1.75 dB at 1.5 c and nothing at 2.0 c.
+     - Major
+     - The rule of the block description now states the 7.5 MHz and the single-pole loop. The sizing with the fitted OTAs and the re-tuned weight is listed.
+     - ``study:sizing:fitted_otas`` in ``signoff/pending``, and ``scripts/ota_fit.py``.
+   * - ngspice leaves the SKY130 xhigh_po flat over temperature, so the nulling resistor's drift (about -14.5% at 85 C) is not in the benches. With the strips scaled on the schematic, the phase margin at ff, 85 C and the lowest RC falls by about 2.4 degrees more.
+     - Minor
+     - None. The kit model's flat resistor is a listed miss, and the crossing it worsens is listed.
+     - ``crossings:sky130`` and the temperature miss rows of ``signoff/pending``.
+   * - The OTA2 bandwidth study covered 7.5 to 10 MHz, while the extracted OTA2 reaches 13 MHz at ff.
+     - Minor
+     - The fitted loop at ff_cold_rcmax (11 to 13 MHz) loses 0.26 and 0.50 dB with DAC2 re-tuned.
+     - ``scripts/ota_fit.py`` (Two-stage OTA, section Two-pole fit and the loop).
+   * - The sizing record kept the design frequency of the output stage under the name of the row's target (2.15 MHz for the SG13G2 OTA1, under its 2.5 MHz row).
+     - Minor
+     - The key is now ``design_unity_hz``. No bench reads it.
+     - ``build/KIT/sizing.json``.
 

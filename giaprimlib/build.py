@@ -1,6 +1,7 @@
 # Cell builder
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from giaprimlib import DesignError
 from giaprimlib.cells import CAPARRAY_SIZES, catalogue, drawn_density, signed_off
 from giaprimlib.kits import load_kit
 from giaprimlib.layout.export import extent, write_gds
+from giaprimlib.measure import ota as ota_benches
 from giaprimlib.netlist.render import render
 
 
@@ -23,14 +25,23 @@ def build(kit_name, out):
         design = layout(kit)
         write_gds(design, kit, folder / "gds" / f"{name}.gds", cellname=name)
         schematic = circuit(kit)
-        (folder / "netlist" / f"{name}.spice").write_text(render(name, kit, schematic))
+        if "text" in schematic:
+            (folder / "netlist" / f"{name}.spice").write_text(schematic["text"])
+        else:
+            (folder / "netlist" / f"{name}.spice").write_text(render(name, kit, schematic))
         if getattr(kit, "cdl_elements", None):
-            (folder / "netlist" / f"{name}.cdl").write_text(render(name, kit, schematic, cdl=True))
+            cdl = schematic["cdl"]() if "text" in schematic else render(name, kit, schematic, cdl=True)
+            (folder / "netlist" / f"{name}.cdl").write_text(cdl)
         low, high = extent(design)
         width, height = (high - low) / 1000
         status = "signed off" if name in signed else "layout check tests only"
         density = f"{drawn_density(kit, name):.2f}" if name in CAPARRAY_SIZES else ""
         rows.append(f"| {name} | {width:.3f} | {height:.3f} | {width * height:.1f} | {density} | laygo2 | none | {status} |")
+
+    # Render the block benches from the sizing
+    sizing = folder / "sizing.json"
+    if sizing.is_file():
+        ota_benches.render(kit_name, json.loads(sizing.read_text()), folder / "bench")
 
     # Write the layout report
     report = [f"# Layout report, {kit_name}", "",

@@ -1,9 +1,14 @@
 # Cells built for each kit
 
+import json
+from pathlib import Path
+
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import VirtualInstance
 
+from giaprimlib import DesignError
+from giaprimlib.blocks import ota
 from giaprimlib.kits.base import rect
 from giaprimlib.layout.export import extent
 from giaprimlib.primitives import cap_array, diffpair, guardring, mirror, res_array, switch_quad
@@ -49,6 +54,8 @@ COMMON_PLATE = ("caparray_m",)
 # Fixed units of C1 ahead of the trim groups, from the sizing
 CAP_BASE = {"sky130": 22, "sg13g2": 17}
 RING_CLEARANCE = 600
+# Blocks drawn from the sizing
+BLOCKS = ("ota1", "ota2")
 
 
 def in_ring(kit, name, pair, kind, body="B"):
@@ -113,7 +120,21 @@ def catalogue(kit):
         cells[name] = (lambda k, n=name, c=common: cap_array.generate(k, capacitors(k, n), CAP_SIDES[k.name], name=n,
                                                                       common=c),
                        lambda k, n=name, c=common: cap_array.schematic(k, capacitors(k, n), CAP_SIDES[k.name], common=c))
+    for name in BLOCKS:
+        cells[name] = (lambda k, n=name: ota.generate(k, n, block_sizing(k)[n], RES_LENGTHS[k.name]),
+                       lambda k, n=name: {"ports": list(ota.PORTS),
+                                          "text": ota.schematic(k, n, block_sizing(k)[n], RES_LENGTHS[k.name]),
+                                          "cdl": lambda: ota.schematic(k, n, block_sizing(k)[n], RES_LENGTHS[k.name],
+                                                                       cdl=True)})
     return cells
+
+
+def block_sizing(kit):
+    """The OTA entries of the kit's sizing, which make writes before it draws the blocks."""
+    path = Path(__file__).resolve().parents[1] / "build" / kit.name / "sizing.json"
+    if not path.is_file():
+        raise DesignError(f"{path} is missing: run the sizing (make) before drawing the blocks")
+    return json.loads(path.read_text())["ota"]
 
 
 def capacitors(kit, name):

@@ -107,6 +107,41 @@ def edit_stub_via(layout, kit):
     clear(layout, cuts, {kit.layer(via)})
 
 
+def matched_mark(layout):
+    """The layer index and text shape of the mark on a block's matched row."""
+    cell = layout.top_cell()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.text_string == check.MATCHED:
+                return index, shape
+    raise ValueError("no matched mark in the cell")
+
+
+def edit_marked_row(layout, kit):
+    """Remove the poly of the leftmost gate on the row under the matched mark."""
+    cell = layout.top_cell()
+    _, mark = matched_mark(layout)
+    y = mark.text.trans.disp.y
+    poly_index = layout.find_layer(*kit.layer(kit.check_layers["poly"]))
+    diff_index = layout.find_layer(*kit.layer(kit.check_layers["diff"]))
+    poly = kdb.Region(cell.shapes(poly_index)).merged()
+    gates = [gate for gate in (poly & kdb.Region(cell.shapes(diff_index))).each()
+             if gate.bbox().bottom <= y <= gate.bbox().top]
+    target = min(gates, key=lambda gate: gate.bbox().center().x)
+    kept = poly - poly.interacting(kdb.Region(target))
+    cell.shapes(poly_index).clear()
+    cell.shapes(poly_index).insert(kept)
+
+
+def edit_mark_off_row(layout):
+    """Move the matched mark to the top right corner of the cell, where no row lies."""
+    index, mark = matched_mark(layout)
+    box = layout.top_cell().bbox()
+    text = mark.text
+    layout.top_cell().shapes(index).erase(mark)
+    layout.top_cell().shapes(index).insert(kdb.Text(text.string, kdb.Trans(box.right - 100, box.top - 100)))
+
+
 def make_case(tmp_path, kit, case):
     path = build(tmp_path, kit, case["cell"])
     edit = case["edit"]
@@ -141,6 +176,10 @@ def make_case(tmp_path, kit, case):
         mim = kdb.Region(layout.top_cell().shapes(layout.find_layer(*kit.layer(kit.mim_layers["mim"]))))
         corner = min(mim.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
         gap.cut(layout, corner.bbox(), {kit.layer(kit.mim_layers["mim"]), kit.layer(kit.mim_layers["plate_cut"])})
+    elif edit == "marked_row_dummy":
+        edit_marked_row(layout, kit)
+    elif edit == "mark_off_row":
+        edit_mark_off_row(layout)
     elif edit == "no_ring":
         outer, inner = gap.ring_boxes(layout, kit)
         for box in (kdb.Box(outer.left - 1000, outer.bottom - 1000, outer.right + 1000, inner.bottom),

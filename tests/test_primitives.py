@@ -10,8 +10,8 @@ import klayout.db as kdb
 import pytest
 
 from giaprimlib import DesignError
-from giaprimlib.cells import (CAPARRAY_SIZES, DIFFPAIR_SIZES, GUARDRING_SIZES, MIRROR_SIZES, RESARRAY_SIZES,
-                             SWITCHQUAD_SIZES, catalogue, signed_off)
+from giaprimlib.cells import (BLOCKS, CAPARRAY_SIZES, DIFFPAIR_SIZES, GUARDRING_SIZES, MIRROR_SIZES,
+                             RESARRAY_SIZES, SWITCHQUAD_SIZES, catalogue, signed_off)
 from giaprimlib.kits import KITS, load_kit
 from giaprimlib.netlist.render import render
 from giaprimlib.primitives import diffpair, guardring
@@ -155,9 +155,14 @@ def test_lone_rings_leave_the_signoff_list(kit_name):
     print(f"reading the signoff list of {kit_name}")
     expected = sorted([*DIFFPAIR_SIZES, *(f"{size}_ring" for size in [*DIFFPAIR_SIZES, *MIRROR_SIZES]),
                        *CAPARRAY_SIZES, *RESARRAY_SIZES, *SWITCHQUAD_SIZES])
-    assert sorted(signed_off(kit)) == expected
+    assert sorted(signed_off(kit)) == sorted([*expected, *BLOCKS])
     config = tomllib.loads((ROOT / "signoff" / f"primitives_{kit_name}.toml").read_text())
     assert sorted(config["library"]["cells"]) == expected
+
+    # The blocks are signed off with the modulator
+    config = tomllib.loads((ROOT / "signoff" / f"dsm_{kit_name}.toml").read_text())
+    laid_out = {cell["name"] for cell in config["cell"] if cell["layout"]}
+    assert laid_out == set(BLOCKS)
 
 
 @pytest.mark.parametrize("kit_name, arguments, message", [

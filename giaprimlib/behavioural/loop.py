@@ -6,6 +6,7 @@ import numpy as np
 from scipy.linalg import expm
 
 from giaprimlib import DesignError
+from giaprimlib.behavioural.ota import TwoPole
 
 
 @dataclass(frozen=True)
@@ -15,7 +16,9 @@ class Loop:
     Integrator 1 takes the input through k1, DAC1 through dac1 and integrator 2 through the
     resonator weight g; integrator 2 takes integrator 1 through k2 and DAC2 through dac2. The load
     terms are the conductance at each summing node times T/C, which sets the OTA's noise gain and
-    its finite-gain error. An OTA with gain None is ideal.
+    its finite-gain error. An OTA given neither a gain nor a two-pole model is ideal. gain and unity
+    (rad per T) make it single-pole, and ota1 or ota2 a two-pole OTA instead, its frequencies in Hz
+    at the 2.56 MHz clock.
     """
 
     k1: float
@@ -29,6 +32,8 @@ class Loop:
     unity1: float | None = None
     gain2: float | None = None
     unity2: float | None = None
+    ota1: TwoPole | None = None
+    ota2: TwoPole | None = None
     delay: float = 0.0
     levels: tuple = (-1.0, 1.0)
     quantizer_gain: float = 1.0
@@ -47,6 +52,12 @@ class Loop:
                 raise DesignError(f"{label} needs both its DC gain and unity-gain frequency, or neither")
             if gain is not None and (gain <= 1 or unity <= 0):
                 raise DesignError(f"{label} gain must exceed 1 and its unity-gain frequency be positive")
+        for gain, ota, label in ((self.gain1, self.ota1, "OTA1"), (self.gain2, self.ota2, "OTA2")):
+            if ota is not None and not isinstance(ota, TwoPole):
+                raise DesignError(f"{label} must be a TwoPole model, got {type(ota).__name__}")
+            if ota is not None and gain is not None:
+                raise DesignError(f"{label} takes either a single-pole gain and unity-gain frequency or a "
+                                  "two-pole model, not both")
         if len(self.levels) < 2 or list(self.levels) != sorted(set(self.levels)):
             raise DesignError("quantizer levels must be at least two, distinct and ascending")
 
@@ -96,8 +107,14 @@ class Run:
 
 
 def state_matrices(loop, frequency):
-    """A and B of the loop, states [x1, p1, x2, p2, sine, cosine] (p only for a real OTA)."""
-    names = ["x1"] + (["p1"] if loop.gain1 else []) + ["x2"] + (["p2"] if loop.gain2 else []) + ["s", "q"]
+    """A and B of the loop, states [x1, y1, p1, x2, y2, p2, sine, cosine].
+
+    p is the capacitor voltage, present for a real OTA, and y the first stage of a two-pole OTA.
+    """
+    names = []
+    for out, gain, ota in (("1", loop.gain1, loop.ota1), ("2", loop.gain2, loop.ota2)):
+        names += ["x" + out] + (["y" + out] if ota else []) + (["p" + out] if gain or ota else [])
+    names += ["s", "q"]
     index = {name: position for position, name in enumerate(names)}
     size = len(names)
     a = np.zeros((size, size))
@@ -108,23 +125,40 @@ def state_matrices(loop, frequency):
     a[index["s"], index["q"]] = omega
     a[index["q"], index["s"]] = -omega
 
-    def integrator(out, charge, gain, unity, inputs, load, dac_column, dac_weight):
+    def integrator(label, gain, unity, ota, inputs, load, dac_column, dac_weight):
+        out, stage, charge = "x" + label, "y" + label, "p" + label
+        real = charge in index
+
         # Capacitor charge rate from the resistive inputs and the DAC, less the summing-node load
-        row = index[charge] if charge else index[out]
+        row = index[charge] if real else index[out]
         for source, weight in inputs:
             a[row, index[source]] += weight
         b[row, dac_column] = -dac_weight
-        if charge:
-            # Summing node vx = p - x; output x' = wu (vx - x / A0)
-            a[row, index[charge]] -= load
-            a[row, index[out]] += load
+        if not real:
+            return
+        a[row, index[charge]] -= load
+        a[row, index[out]] += load
+
+        # Single pole, summing node vx = p - x and x' = wu (vx - x / A0)
+        if ota is None:
             a[index[out], index[charge]] = unity
             a[index[out], index[out]] = -unity * (1 + 1 / gain)
+            return
 
-    integrator("x1", "p1" if loop.gain1 else None, loop.gain1, loop.unity1,
-               [("s", loop.k1), ("x2", -loop.g)], loop.weight_load1, 0, loop.weight_dac1)
-    integrator("x2", "p2" if loop.gain2 else None, loop.gain2, loop.unity2,
-               [("x1", loop.k2)], loop.weight_load2, 1, loop.dac2)
+        # Two poles as a cascade, y' = wp1 (A0 vx - y) and x' = wp2 (y - x) + (wp2 / wz) y'
+        pole1, pole2, inverse_zero = ota.rates(CLOCK_HZ)
+        first = np.zeros(size)
+        first[index[charge]] = pole1 * ota.gain
+        first[index[out]] = -pole1 * ota.gain
+        first[index[stage]] = -pole1
+        a[index[stage]] = first
+        a[index[out]] = pole2 * inverse_zero * first
+        a[index[out], index[stage]] += pole2
+        a[index[out], index[out]] -= pole2
+
+    integrator("1", loop.gain1, loop.unity1, loop.ota1, [("s", loop.k1), ("x2", -loop.g)], loop.weight_load1, 0,
+               loop.weight_dac1)
+    integrator("2", loop.gain2, loop.unity2, loop.ota2, [("x1", loop.k2)], loop.weight_load2, 1, loop.dac2)
     return a, b, index
 
 
@@ -185,9 +219,9 @@ def simulate(loop, cycles, amplitude=0.5, tone_bin=7, record=4096, phase=0.0, st
         start = np.asarray(start, dtype=float)
         state[:, index["x1"]] = start[:, 0]
         state[:, index["x2"]] = start[:, 1]
-        for charge, out in (("p1", "x1"), ("p2", "x2")):
-            if charge in index:
-                state[:, index[charge]] = state[:, index[out]]
+        for inner, out in (("y1", "x1"), ("p1", "x1"), ("y2", "x2"), ("p2", "x2")):
+            if inner in index:
+                state[:, index[inner]] = state[:, index[out]]
 
     decisions = np.empty((cycles, batch))
     x1 = np.empty((cycles, batch)) if keep_states else None

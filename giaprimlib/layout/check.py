@@ -10,10 +10,11 @@ import klayout.db as kdb
 from giaprimlib import DesignError
 from giaprimlib.kits import load_kit
 
-# Cell families and what each must hold
+# Cell families and what each must hold; in a block only the rows marked with this text need dummies
 NEEDS_ROW = ("diffpair", "mirror", "switchquad")
-NEEDS_RING = ("guardring", "caparray", "resarray", "switchquad")
+NEEDS_RING = ("guardring", "caparray", "resarray", "switchquad", "ota")
 NEEDS_UNITS = ("caparray",)
+MATCHED = "matched"
 
 
 class LayoutFault(Exception):
@@ -111,10 +112,35 @@ class Cell:
                     raise LayoutFault(f"{self.name}: guard ring open, its {metal} is not on the tap's net")
         return len(closed)
 
-    def dummies(self):
-        """Every row of fingers ends in a dummy at each end, gate on a tap's net and both sides on one net."""
+    def marks(self):
+        """Points of the texts that mark matched rows."""
+        index = self.layout.find_layer(*self.kit.layer("text"))
+        if index is None:
+            return []
+        shapes = self.cell.begin_shapes_rec(index)
+        found = []
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text() and shape.text_string == MATCHED:
+                found.append(shapes.trans() * kdb.Point(shape.text_pos.x, shape.text_pos.y))
+            shapes.next()
+        return found
+
+    def dummies(self, every):
+        """Every matched row ends in a dummy at each end, gate on a tap's net and both sides on one net.
+
+        With every, all rows are matched; otherwise a row is matched when a mark lies on it, and a mark
+        on no row is a fault.
+        """
         poly = self.regions[self.kit.check_layers["poly"]]
         rows = list(self.rows.merged().each())
+        if not every:
+            marks = self.marks()
+            for mark in marks:
+                if not any(row.inside(mark) for row in rows):
+                    raise LayoutFault(f"{self.name}: the matched row marked at ({mark.x / 1000:.3f}, "
+                                      f"{mark.y / 1000:.3f}) does not exist")
+            rows = [row for row in rows if any(row.inside(mark) for mark in marks)]
         for number, row in enumerate(rows, 1):
             gates = list((poly & kdb.Region(row)).merged().each())
             along_x = row.bbox().width() >= row.bbox().height()
@@ -190,7 +216,7 @@ def check_file(kit, path):
         row_needed, ring_needed, units_needed = needs(cell.name)
         try:
             found = Cell(layout, cell, kit)
-            rows = found.dummies()
+            rows = found.dummies(row_needed)
             if row_needed and rows == 0:
                 raise LayoutFault(f"{cell.name}: no matched row found")
             rings = found.rings() if ring_needed else 0

@@ -8,6 +8,7 @@ from laygo2.object.physical import Pin
 
 from giaprimlib import DesignError
 from giaprimlib.kits.base import rect, snap_up
+from giaprimlib.layout.vias import stack_reach, via_cut, via_stack
 from giaprimlib.primitives import guardring
 
 DUMMY = "DUM"
@@ -137,41 +138,6 @@ def placement(caps, common=False):
     return grid
 
 
-def via_cut(kit, first, second, x, y, shapes, pads=True):
-    """A cut between two metals centred at (x, y), with square pads on both."""
-    stack = kit.metal_stack
-    lower, upper = sorted((first, second), key=stack.index)
-    cut, size, _, below, above = kit.cut_rules(lower, upper)
-    half = size // 2
-    shapes.append(rect(cut, x - half, y - half, x + half, y + half))
-    if pads:
-        for layer, enclosure in ((lower, below), (upper, above)):
-            width, _, area = kit.metal_rules(layer)
-            reach = max(half + enclosure, width // 2, snap_up(math.ceil(math.sqrt(area) / 2), kit.mfg_grid))
-            shapes.append(rect(layer, x - reach, y - reach, x + reach, y + reach))
-
-
-def stack_reach(kit, top, bottom):
-    """Half the widest pad of a via stack between two metals."""
-    stack = kit.metal_stack
-    low, high = sorted((stack.index(top), stack.index(bottom)))
-    reach = 0
-    for index in range(low, high):
-        _, size, _, below, above = kit.cut_rules(stack[index], stack[index + 1])
-        for layer, enclosure in ((stack[index], below), (stack[index + 1], above)):
-            width, _, area = kit.metal_rules(layer)
-            reach = max(reach, size // 2 + enclosure, width // 2, snap_up(math.ceil(math.sqrt(area) / 2), kit.mfg_grid))
-    return reach
-
-
-def via_stack(kit, top, bottom, x, y, shapes):
-    """Cuts with their pads from one metal down to another at (x, y)."""
-    stack = kit.metal_stack
-    low, high = sorted((stack.index(top), stack.index(bottom)))
-    for index in range(low, high):
-        via_cut(kit, stack[index], stack[index + 1], x, y, shapes)
-
-
 def cut_row(kit, length, size, space, margin):
     """Starts of a centred row of cuts along a length, at least margin from both ends."""
     count = max(1, (length - 2 * margin + space) // (size + space))
@@ -286,9 +252,11 @@ class Array:
                     self.join(x_left + self.pad[1], x_right + self.pad[0], y0)
 
     def join(self, x_left, x_right, y0):
-        """Top metal between two pads: whole where the gap is under the metal's spacing, else a bar along the top."""
+        """Top metal between two pads: whole where the gap is under the metal's spacing, or too short for a bar
+        whose middle keeps the wide-metal space from the parts of it that count to each pad, else a bar along
+        the top."""
         pad, width = self.pad, self.top_width
-        if x_right - x_left < self.top_space:
+        if x_right - x_left < max(self.top_space, 3 * self.rules["wide_space"]):
             self.add(self.layers["top"], x_left, y0 + pad[0], x_right, y0 + pad[1])
         else:
             self.add(self.layers["top"], x_left, y0 + pad[1] - width, x_right, y0 + pad[1])

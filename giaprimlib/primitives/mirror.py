@@ -41,27 +41,38 @@ def unit_plan(ratio, fingers):
     return half + middle + half[::-1]
 
 
-def finger_plan(ratio, fingers):
+def finger_plan(ratio, fingers, order=None, dummies=True):
+    """Gates and strips of the row; order, when given, is the device of each two-finger unit from left to right.
+
+    A given order keeps no common centroid, for bias copies that need none, so its ratio is whatever
+    the order holds.
+    """
     drains = names(ratio)
-    units = unit_plan(ratio, fingers)
-    gates = [None]
-    strips = ["S", "S"]
+    if order is None:
+        units = unit_plan(ratio, fingers)
+    else:
+        units = list(order)
+        if any(device not in range(len(ratio)) for device in units) or \
+                any(units.count(device) != value for device, value in enumerate(ratio)):
+            raise DesignError(f"unit order {units} does not hold ratio {':'.join(map(str, ratio))} in two-finger units")
+    gates = []
+    strips = ["S"]
     for device in units:
         label = "R" if device == 0 else f"O{device}"
         gates += [(label, "G"), (label, "G")]
         strips += [drains[device], "S"]
-    gates.append(None)
-    strips.append("S")
+    if dummies:
+        gates, strips = [None, *gates, None], ["S", *strips, "S"]
     return gates, strips
 
 
-def generate(kit, kind="n", w=2000, l=1000, ratio=(1, 4), fingers=2, name="mirror"):
-    gates, strips = finger_plan(ratio, fingers)
+def generate(kit, kind="n", w=2000, l=1000, ratio=(1, 4), fingers=2, name="mirror", order=None, dummies=True):
+    gates, strips = finger_plan(ratio, fingers, order, dummies)
     return row.generate(kit, name, kind, w, l, gates, strips, ["S", *names(ratio)], ["G"])
 
 
-def schematic(kit, kind="n", w=2000, l=1000, ratio=(1, 4), fingers=2):
-    gates, strips = finger_plan(ratio, fingers)
+def schematic(kit, kind="n", w=2000, l=1000, ratio=(1, 4), fingers=2, order=None, dummies=True):
+    gates, strips = finger_plan(ratio, fingers, order, dummies)
     kit.check_size(w, l, len(gates))
     ports = (*names(ratio), "G", "S", "B")
     return {"ports": ports, "model": kit.devices[kind], "w": w, "l": l, "devices": row.devices(gates, strips)}

@@ -165,8 +165,10 @@ def generate(kit, resistors, length, name="resarray", strips=None):
                 first, last = first - 1, last + 1
             wire = design.route(grid=grid, mn=[[first, row_of[y]], [last, row_of[y]]])
             if net in ports:
+                # A node at both ends of the strips gets a pin on each side
                 xy = wire.xy + np.array([[-wire.hextension, -wire.vextension], [wire.hextension, wire.vextension]])
-                design.append(Pin(xy=xy, layer=[kit.rail_layer, "pin"], netname=net, name=net))
+                pin_name = net if net not in design.pins else f"{net}_{side}"
+                design.append(Pin(xy=xy, layer=[kit.rail_layer, "pin"], netname=net, name=pin_name))
 
     # Dummies shorted over their strips and tied to the body metal below the array
     right = (len(strips) - 1) * rules["pitch"]

@@ -63,7 +63,7 @@ def generate(kit, name, kind, w, l, gates, strips, below, above, body_net="B", s
     for net, places in used.items():
         first, last = column[min(places)], column[max(places)]
         if first == last:
-            first, last = first - 1, last + 1
+            first, last = max(first - 1, 0), min(last + 1, len(xs) - 1)
         wire = design.route(grid=grid, mn=[[first, row[rails[net]]], [last, row[rails[net]]]])
         xy = wire.xy + np.array([[-wire.hextension, -wire.vextension], [wire.hextension, wire.vextension]])
         design.append(Pin(xy=xy, layer=[kit.rail_layer, "pin"], netname=net, name=net))

@@ -8,7 +8,8 @@ from giaprimlib import DesignError
 from giaprimlib.behavioural.loop import Loop, simulate
 from giaprimlib.behavioural.study import SETTLE, sqnr_over_starts, starting_states
 from giaprimlib.sizing import description as blocks
-from giaprimlib.sizing import loopgain, noise, trim
+from giaprimlib.sizing import loopgain, noise, ota, trim
+from giaprimlib.sizing.kitdata import load as load_table
 from giaprimlib.sizing.passives import Passives
 
 ADVERSE = {"tt": 0, "ss_hot_rcmin": -1, "ff_cold_rcmax": +1}
@@ -105,6 +106,10 @@ def size(kit, description=None, passives=None):
                           "sndr_jitter_worst": noise.sndr_db(worst, with_jitter),
                           "sndr_jitter_median": noise.sndr_db(median, with_jitter)}
 
+    # Both OTAs at their loads
+    amplifiers = ota.design(kit, load_table(kit), passives, entries, parts,
+                            {"unit": array.unit, "fixed_units": array.fixed_units})
+
     return {
         "kit": kit,
         "inputs": {"full_scale_v": full_scale, "vref_v": vref, "r1_ohm": entries["r1_ohm"], "vdd_low_v": vdd_low,
@@ -126,6 +131,7 @@ def size(kit, description=None, passives=None):
         "jitter_db": jitter,
         "transitions": transitions,
         "expected": expected,
+        "ota": amplifiers,
     }
 
 

@@ -15,6 +15,7 @@ from giaprimlib.behavioural.study import SETTLE, RECORD, peaks, sqnr, sqnr_over_
 from giaprimlib.behavioural.trim import code_steps
 from giaprimlib.cells import drawn_density
 from giaprimlib.kits import load_kit
+from giaprimlib.measure.ota import measured_supply
 from giaprimlib.sizing import description as blocks
 from giaprimlib.sizing import loopgain, trim
 from giaprimlib.sizing.__main__ import commit
@@ -159,18 +160,17 @@ def disagreements(kit, result):
     return rows
 
 
-# Allocations of the architecture's current budget, uA
-ALLOCATED = {"sky130": {"OTA1": 30, "OTA2": 15, "comparator, latch, drivers, divide-by-two, trim comparator": 7,
-                        "bias": 5},
-             "sg13g2": {"OTA1": 30, "OTA2": 15, "comparator, latch, drivers, divide-by-two, trim comparator": 6,
-                        "bias": 5}}
+# Allocations of the architecture's current budget, uA, for the blocks not built yet
+ALLOCATED = {"sky130": {"comparator, latch, drivers, divide-by-two, trim comparator": 7, "bias": 5},
+             "sg13g2": {"comparator, latch, drivers, divide-by-two, trim comparator": 6, "bias": 5}}
+OTAS = ("ota1", "ota2")
 V_TO_I_AMPLIFIER = 2e-6
 RESISTOR_PITCH_UM = 1.6
 RESISTOR_HEADS_UM = 3.0
 
 
-def budgets(kit, description, result):
-    """Block budgets, current and an area estimate from the sized values."""
+def budgets(kit, description, result, measured):
+    """Block budgets, current and an area estimate from the sized values and the OTAs' measured currents."""
     loop, parts, trim_result = result["loop"], result["components"], result["trim"]
     entries = description["kits"][kit]
     loop_entries = description["loop"]
@@ -203,7 +203,8 @@ def budgets(kit, description, result):
 
     # Supply current
     reference = parts["dac1_current_a"]
-    current = dict(ALLOCATED[kit])
+    current = {cell.upper(): round(1e6 * max(measured[cell].values()), 2) for cell in OTAS}
+    current.update(ALLOCATED[kit])
     current["DAC1, DAC2, V/I loop and replica"] = round(1e6 * (parts["dac1_current_a"] + parts["dac2_current_a"]
                                                                + reference + V_TO_I_AMPLIFIER + reference
                                                                + reference / 2), 2)
@@ -242,7 +243,7 @@ def margin(value, limit):
     return f"{value - limit:+.1f}"
 
 
-def kit_section(kit, description, result, tables, stamp):
+def kit_section(kit, description, result, tables, stamp, run, measured):
     loop, parts, trim_result = result["loop"], result["components"], result["trim"]
     lines = [kit.upper(), "-" * len(kit), ""]
     entries = description["kits"][kit]
@@ -372,15 +373,16 @@ def kit_section(kit, description, result, tables, stamp):
     lines.append(table(("loop", "median SQNR (dB)", "expected worst of ten (dB)"), rows))
 
     # Block budgets, current and area
-    blocks, current, area = budgets(kit, description, result)
+    blocks, current, area = budgets(kit, description, result, measured)
     lines.append("Block budgets\n~~~~~~~~~~~~~\n")
     lines.append(table(("block", "quantity", "budget"), blocks))
     rows = [(name, f"{value}") for name, value in current.items()]
     total = sum(current.values())
     rows.append(("total", f"{total:.1f}"))
-    lines.append("Supply current in uA. OTA1, OTA2, the comparator group and the bias are the architecture's "
-                 "allocations, and the DAC line is the sized currents plus 2 uA for the V/I amplifier and half the "
-                 "replica's charging current, which flows on alternate periods:\n")
+    lines.append("Supply current in uA. OTA1 and OTA2 are the most that the extracted OTAs draw at the three corners "
+                 f"of their ac benches in the signoff run of dsm_{kit} (``{run}``), the comparator group and the bias "
+                 "are the architecture's allocations, and the DAC line is the sized currents plus 2 uA for the V/I "
+                 "amplifier and half the replica's charging current, which flows on alternate periods:\n")
     lines.append(table(("block", "current (uA)"), rows))
     capacitance, cap_area = area["capacitors"]
     units, resistor_area = area["resistors"]
@@ -435,12 +437,15 @@ def main(argv=None):
         description = blocks.load()
         sections = []
         for kit in KITS:
+            run = Path(args.json) / "signoff" / f"dsm_{kit}"
+            measured = {cell: measured_supply(run, cell) for cell in OTAS}
             print(f"report: sizing {kit}")
             result = size(kit, description)
             path = Path(args.json) / kit / "sizing.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1, default=float) + "\n")
-            sections.append(kit_section(kit, description, result, study(kit, description, result), stamp))
+            sections.append(kit_section(kit, description, result, study(kit, description, result), stamp,
+                                        run, measured))
     except DesignError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

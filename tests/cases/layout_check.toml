@@ -93,3 +93,16 @@ name = "cap_dummy_edge_tie_cut"
 cell = "caparray_s"
 edit = "stub_via_cut"
 says = "is not tied off"
+
+# The OTA's input pair is its one matched row, found by the text on it
+[[case]]
+name = "ota_marked_row_dummy_removed"
+cell = "ota1"
+edit = "marked_row_dummy"
+says = "dummy missing at the left end"
+
+[[case]]
+name = "ota_mark_off_every_row"
+cell = "ota1"
+edit = "mark_off_row"
+says = "does not exist"

@@ -54,6 +54,7 @@ class Sg13g2(Kit):
         ("EXTBlock", "drawing"): (111, 0),
         ("PolyRes", "drawing"): (128, 0),
         ("boundary", "drawing"): (189, 0),
+        ("text", "drawing"): (63, 0),
     }
 
     mim_model = "cap_cmim"
@@ -229,7 +230,9 @@ class Sg13g2(Kit):
         return {"side": side, "plate_enclosure": rule("Mim.c"), "cut": rule("TV1.a"),
                 "cut_space": 2 * rule("TV1.b"), "cut_enclosure": rule("Mim.d"), "top_enclosure": rule("TV1.d"),
                 "plate_space": rule("Mn.f"), "mim_space": rule("Mim.b"), "top_to_mim": rule("Mim.e"),
-                "plate_via_clear": 0, "top_via_clear": rule("Mim.e"), "dummy_width": rule("Mim.a")}
+                # The kit's deck holds TM1.a to TM1.d only: no wider space beside wide TopMetal1
+                "plate_via_clear": 0, "top_via_clear": rule("Mim.e"), "dummy_width": rule("Mim.a"),
+                "wide_space": 0}
 
     # Unit resistor: rhigh at its least width, one contact in each head because Rhi.d holds every head
     # contact at exactly its distance from the SalBlock

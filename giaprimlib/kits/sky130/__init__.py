@@ -48,6 +48,7 @@ class Sky130(Kit):
         ("polyres", "drawing"): (66, 13),
         ("urpm", "drawing"): (79, 20),
         ("boundary", "drawing"): (235, 4),
+        ("text", "drawing"): (83, 44),
     }
 
     mim_model = "sky130_fd_pr__cap_mim_m3_1"
@@ -213,7 +214,7 @@ class Sky130(Kit):
                 "cut_space": rule("via3.2"), "cut_enclosure": rule("capm.4"), "top_enclosure": rule("via3.5"),
                 "plate_space": rule("capm.2b"), "mim_space": rule("capm.2a"), "top_to_mim": 0,
                 "plate_via_clear": rule("capm.8-via2.4") + rule("via2.4"), "top_via_clear": rule("capm.5"),
-                "dummy_width": rule("capm.1")}
+                "dummy_width": rule("capm.1"), "wide_space": rule("m4.5ab")}
 
     # Unit resistor: xhigh_po at its narrowest model width, heads contacted to li1
     res_model = "sky130_fd_pr__res_xhigh_po_0p35"

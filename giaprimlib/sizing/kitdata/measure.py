@@ -167,6 +167,11 @@ def parse(text):
 
 def run(kit, title, text):
     """Run one deck with ngspice in a folder of its own and return the values it printed."""
+    return parse(run_output(kit, title, text))
+
+
+def run_output(kit, title, text):
+    """Run one deck with ngspice in a folder of its own and return what it printed."""
     config = kit_config(kit)
     root = pdk_root()
     environment = dict(os.environ, PDK_ROOT=str(root), OMP_NUM_THREADS="1", **config["environment"])
@@ -191,7 +196,7 @@ def run(kit, title, text):
         lines = output.strip().splitlines()
         detail = "; ".join(errors[:3]) or (lines[-1] if lines else "no output")
         raise DesignError(f"{title}: ngspice failed with exit {result.returncode}: {detail}")
-    return parse(result.stdout)
+    return result.stdout
 
 
 def scalar(values, name, title):

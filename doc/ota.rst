@@ -1,0 +1,315 @@
+Two-stage OTA
+=============
+
+Each integrator of the modulator is built around a fully differential two-stage Miller OTA. OTA1 drives integrator 1 and is sized for gain and noise, and OTA2 drives integrator 2 and is sized for bandwidth. Both are composed of the library's primitives alone and are signed off after extraction in ``signoff/dsm_sky130.toml`` and ``signoff/dsm_sg13g2.toml``. The sizing is ``giaprimlib/sizing/ota.py``, the layout and schematic are ``giaprimlib/blocks/ota.py``, and the testbenches are ``benches/ota_ac.sp.j2`` and ``benches/ota_swing.sp.j2`` with the post script ``giaprimlib/measure/ota.py``.
+
+Circuit
+-------
+
+The NMOS input pair (M1A, M1B) is fed by the tail MT and loaded by the PMOS sources MLA and MLB, whose gates are driven by the common-mode loop at NC. The second stage is a PMOS common-source pair (MPA, MPB) with NMOS current sinks (MSA, MSB). Each Miller capacitor runs from a first-stage output (XA, XB) through a nulling resistor (RZA, RZB) to its output. The output common mode is sensed by two resistors to CM and compared with VCM by the NMOS pair MQA, MQB on its own tail MTC, whose diode load MD sets NC. The reference MR takes the bias current from the IBIAS pin, and MT, MTC, MSA and MSB mirror it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - INP, INN
+     - differential input, at VCM
+   * - OUTP, OUTN
+     - differential output
+   * - VCM
+     - common-mode reference for the output
+   * - IBIAS
+     - bias current input, 1 uA into the drain of MR
+   * - VDD, VSS
+     - supply and ground, VSS also on the guard ring
+
+The input pair is NMOS on both kits, because a PMOS pair has no headroom at VCM at the lowest supply. The noise budget is mostly flicker, so the pair is bought with gate area. The output stage carries what gm2 = 2 pi 1.73 f_u C_L needs at the design unity-gain frequency, where C_L is the integrator's feedback units in series with the summing node, all 31 trim units parked, and the next stage's input. The Miller capacitor is set by a design frequency gm1 / 2 pi Cc, and the nulling resistor is k / gm2.
+
+The nulling resistor is not a unit of the modulator's resistor. With one unit (100 kOhm on SKY130) gm1 RZ reaches about 1 at the cold corners, the gain above the zero flattens near unity, and the crossing runs out past the second pole. The first extracted OTAs showed phase margins of 13 to 36 degrees at ff for this reason. Each OTA therefore holds a second resistor array of two strips at a length of their own.
+
+Sizes
+-----
+
+The entries in ``design/dsm.yaml`` (``kits.KIT.ota1`` and ``ota2``) set the design frequencies, the nulling-resistor factor k, the sense resistors in units, and each role's length, gm/Id and least finger width. The sizes below are written by ``make`` into ``build/KIT/sizing.json`` (key ``ota``). Widths are per finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - SKY130 ota1
+     - SKY130 ota2
+     - SG13G2 ota1
+     - SG13G2 ota2
+   * - load C_L (pF)
+     - 2.64
+     - 0.76
+     - 6.47
+     - 1.73
+   * - design unity-gain frequency of the output stage (MHz)
+     - 3.5
+     - 16
+     - 2.15
+     - 14
+   * - gm1 / 2 pi Cc (MHz)
+     - 3.2
+     - 9.2
+     - 2.5
+     - 7.35
+   * - Cc (fF) in units
+     - 448 in 4
+     - 156 in 2
+     - 573 in 4
+     - 195 in 2
+   * - RZ (kOhm), k
+     - 49.8, 5
+     - 45.6, 6
+     - 46.3, 7
+     - 26.6, 7
+   * - sense resistors (kOhm each)
+     - 1000
+     - 400
+     - 500
+     - 500
+   * - input pair W/L x fingers (um)
+     - 4/4 x 4
+     - 2/2 x 4
+     - 4/4 x 4
+     - 2/4 x 4
+   * - loads W/L x fingers (um)
+     - 3/4 x 2
+     - 0.52/4 x 2
+     - 0.45/4 x 2
+     - 0.45/4 x 2
+   * - bias row W/L x fingers (um)
+     - 0.45/2 x 2
+     - 0.45/2 x 2
+     - 0.35/4 x 2
+     - 0.35/4 x 2
+   * - output sinks W/L x fingers (um)
+     - 7.53/2 x 1
+     - 9.87/2 x 1
+     - 7.06/4 x 1
+     - 6.13/4 x 2
+   * - output devices W/L x fingers (um)
+     - 12.16/1 x 1
+     - 7.96/1 x 2
+     - 5.5/0.5 x 2
+     - 9.55/0.5 x 2
+   * - design supply current (uA)
+     - 18.7
+     - 23.9
+     - 22.2
+     - 37.0
+
+A finger is at most 13 um wide on SKY130, because LU.3 holds every P-diffusion within 15 um of an n-tap and a PMOS row's tap lies 1.72 um past its diffusion. On SG13G2 the limit is 10 um, past which the models scale wrongly.
+
+Layout
+------
+
+The rows are stacked NMOS below PMOS: bias (MR, MT, MTC), output sinks, the input pair with a dummy at each end, the CMFB pair, the loads with the CMFB diode, and the output pair. Only the input pair is matched with dummies, and it carries the text "matched" for the layout check. The nulling resistors, the sense resistors and the Miller capacitors are placed in a column right of a channel of vertical trunks, one trunk a net. Row pins run along their own layer to the trunk, and each array pin escapes past its array to a slot of its own and reaches its trunk one metal up. One substrate guard ring encloses the OTA and is tied to the VSS trunk.
+
+Results
+-------
+
+Every figure below comes from the extracted cells in ``signoff run`` and ``signoff sim`` on both dsm configurations, at the commit that added the OTAs. The gain, unity-gain frequency and phase margin are read from the open-loop differential response of ``ota_ac``, which holds the outputs at VCM by a servo that is open at signal frequencies and loads each output as in its integrator. The CMFB margin is read from the common-mode loop broken at NC. The noise is the input-referred density averaged over 1.25 to 20 kHz. The swing gain is the differential gain of ``ota_swing`` with each output 0.15 V from its rail at the corner's supply. Values are tt / ss_hot_rcmin / ff_cold_rcmax.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - SKY130 ota1
+     - SKY130 ota2
+   * - DC gain (dB)
+     - 70 / 60
+     - 78.2 / 75.0 / 80.1
+     - 72.1 / 69.1 / 74.1
+   * - unity-gain frequency (MHz)
+     - 2.5 / 7.5
+     - 3.57 / 3.32 / 4.18
+     - 10.6 / 9.50 / 13.0
+   * - phase margin (deg)
+     - 60
+     - 65.2 / 61.7 / 67.9
+     - 65.5 / 64.2 / 63.3
+   * - CMFB phase margin (deg)
+     - 45
+     - 60.4 / 57.2 / 63.3
+     - 57.5 / 53.4 / 60.8
+   * - noise (nV/rtHz)
+     - 130 / 200
+     - 112.8 / 128.4 / 97.1
+     - 172.9 / 191.8 / 155.2
+   * - swing gain (dB)
+     - 50 / 40
+     - 59.7 / 51.9 / 67.3
+     - 55.1 / 47.9 / 62.5
+   * - input pair margin (mV)
+     - 50
+     - 284 / 195 / 366
+     - 300 / 211 / 383
+   * - tail margin (mV)
+     - 50
+     - 175 / 101 / 245
+     - 161 / 86 / 232
+   * - supply current (uA)
+     - 30 / 50
+     - 22.1 / 25.5 / 18.8
+     - 28.5 / 33.0 / 24.1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - SG13G2 ota1
+     - SG13G2 ota2
+   * - DC gain (dB)
+     - 70 / 60
+     - 58.5 / 53.7 / 63.4, missed
+     - 60.1 / 55.8 / 64.4, missed at ss
+   * - unity-gain frequency (MHz)
+     - 2.5 / 7.5
+     - 3.27 / 2.74 / 4.99
+     - 8.99 / 7.61 / 13.0
+   * - phase margin (deg)
+     - 60
+     - 67.0 / 60.9 / 66.9
+     - 64.3 / 60.8 / 63.2
+   * - CMFB phase margin (deg)
+     - 45
+     - 71.2 / 68.5 / 74.3
+     - 52.6 / 52.4 / 50.6
+   * - noise (nV/rtHz)
+     - 90 / 150
+     - 97.8 / 119.0 / 74.5, missed
+     - 111.5 / 135.6 / 85.5
+   * - swing gain (dB)
+     - 50 / 40
+     - 46.6 / 40.1 / 55.7, missed
+     - 47.6 / 41.3 / 56.5
+   * - input pair margin (mV)
+     - 50
+     - 237 / 118 / 369
+     - 266 / 151 / 392
+   * - tail margin (mV)
+     - 50
+     - 192 / 112 / 269
+     - 161 / 76 / 244
+   * - supply current (uA)
+     - 30 / 50
+     - 28.0 / 29.5 / 26.0
+     - 45.9 / 48.6 / 42.1
+
+On SG13G2 two stages of low-voltage devices at 1.08 V do not reach the DC gain. Shorter and wider input devices were tried and gave 51.6 to 54.4 dB at ss. Cascodes on the first stage, at schematic level with an ideal gate voltage, gave 73 to 76 dB at 0.75 V, but 0.65 V and 0.85 V fail, and no bias that holds this window over the corners was built. The OTA1 noise was tried at L 2 um (117.1 nV/rtHz), at 8 um a finger (109.3, with the phase margin down to 58.4 degrees) and with the loads at gm/Id 5 (117.4). Each miss is listed in ``signoff/pending`` with its best figure.
+
+Area, device count and simulation cost
+--------------------------------------
+
+The areas are signoff's figures. Every finger and dummy of the extracted OTA is a device that every modulator run pays for, and the architecture budgets 30 MOS devices for each OTA. The cost is measured by ``scripts/block_cost.py KIT CELL``, which runs the extracted OTA as an integrator driven by an NRZ square wave at half the clock for 256 periods at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - MOS devices
+     - All devices
+     - Points a period
+     - Cost a point (ms)
+   * - SKY130 ota1
+     - 11,331
+     - 28
+     - 72
+     - 16.9
+     - 0.679
+   * - SKY130 ota2
+     - 7,611
+     - 30
+     - 58
+     - 16.9
+     - 0.444
+   * - SG13G2 ota1
+     - 13,273
+     - 30
+     - 74
+     - 16.9
+     - 0.538
+   * - SG13G2 ota2
+     - 10,539
+     - 32
+     - 72
+     - 16.9
+     - 0.674
+
+The SG13G2 ota2 is two devices over its budget, because its output sinks need two fingers under the 10 um limit.
+
+Two-pole fit and the loop
+-------------------------
+
+``scripts/ota_fit.py`` fits A(s) = A0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)) to each extracted OTA's differential response at each corner, from the lowest frequency up to three times its unity-gain frequency. It then runs the behavioural loop with both OTAs replaced by their fits at one corner, at the sized DAC2 weight and with DAC2 re-tuned, and compares the expected worst of ten starts with the ideal-OTA loop. A negative zero lies in the right half-plane. The figures below are from that script at the commit that added the OTAs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA and corner
+     - A0 (dB)
+     - p1 (Hz)
+     - p2 (MHz)
+     - z (MHz)
+     - fit error
+   * - SKY130 ota1 tt / ss / ff
+     - 78.2 / 75.0 / 80.1
+     - 439 / 607 / 383
+     - 15.1 / 11.1 / 25.4
+     - -17.1 / -16.9 / -15.0
+     - 1.3 / 2.7 / 12.0 %
+   * - SKY130 ota2 tt / ss / ff
+     - 72.1 / 69.1 / 74.1
+     - 2476 / 3305 / 2143
+     - 40.4 / 34.2 / 47.3
+     - -42.4 / -44.0 / -40.4
+     - 19.0 / 8.9 / 31.9 %
+   * - SG13G2 ota1 tt / ss / ff
+     - 58.5 / 53.7 / 63.4
+     - 4288 / 6659 / 3006
+     - 7.99 / 4.74 / 17.7
+     - -1340 / +94.0 / -30.0
+     - 4.6 / 5.9 / 18.3 %
+   * - SG13G2 ota2 tt / ss / ff
+     - 60.1 / 55.8 / 64.4
+     - 9150 / 13280 / 6798
+     - 27.6 / 18.4 / 42.5
+     - -59.7 / -64.8 / -48.1
+     - 4.3 / 0.7 / 27.3 %
+
+Five of the twelve fits are poor (over 10 %), because the extracted response has more than two poles near its crossing. Their unity-gain frequencies and phase margins are rough, and so is the loop built on them. Expected worst of ten starts, 16 sets of ten, in dB against the ideal-OTA loop with the same DAC2 treatment:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - ideal OTAs, sized / re-tuned
+     - fitted tt
+     - fitted ss_hot_rcmin
+     - fitted ff_cold_rcmax
+   * - SKY130
+     - 71.53 / 71.57
+     - -1.01 / -0.21
+     - -0.96 / -0.88
+     - -1.08 / -0.26
+   * - SG13G2
+     - 71.48 / 71.71
+     - -1.91 / -0.12
+     - -1.79 / -0.48
+     - -1.07 / -0.50
+
+With DAC2 re-tuned (to 1.8 to 2.0 c) the fitted OTAs keep the expected worst of ten within 0.5 dB of the ideal loop at every corner except SKY130 at ss_hot_rcmin, where they lose 0.88 dB. At the sized weight of 1.5 c they lose about 1 dB on SKY130 and up to 1.9 dB on SG13G2. The sizing has not yet been run again with the re-tuned weight, so the modulator sizing document still uses single-pole OTAs in its tables and DAC2 at 1.5 c. Both cases are listed in ``signoff/pending``.
+
+OTA2's bandwidth was chosen with the same model before layout (``scripts/ota_bandwidth.py``): with DAC2 re-tuned, the expected worst of ten stays within 0.5 dB of the ideal loop from an OTA2 unity-gain frequency of about 7.5 to 10 MHz on, so the row asks for 7.5 MHz rather than the 20 MHz first planned.
+
+Crossings
+---------
+
+The ac bench was run at the crossings of the specification's ranges. The results and the misses are in Runs at the crossings, section OTA.

@@ -1,0 +1,40 @@
+# Cuts between metals
+
+import math
+
+from giaprimlib.kits.base import rect, snap_up
+
+
+def via_cut(kit, first, second, x, y, shapes, pads=True):
+    """A cut between two metals centred at (x, y), with square pads on both."""
+    stack = kit.metal_stack
+    lower, upper = sorted((first, second), key=stack.index)
+    cut, size, _, below, above = kit.cut_rules(lower, upper)
+    half = size // 2
+    shapes.append(rect(cut, x - half, y - half, x + half, y + half))
+    if pads:
+        for layer, enclosure in ((lower, below), (upper, above)):
+            width, _, area = kit.metal_rules(layer)
+            reach = max(half + enclosure, width // 2, snap_up(math.ceil(math.sqrt(area) / 2), kit.mfg_grid))
+            shapes.append(rect(layer, x - reach, y - reach, x + reach, y + reach))
+
+
+def stack_reach(kit, top, bottom):
+    """Half the widest pad of a via stack between two metals."""
+    stack = kit.metal_stack
+    low, high = sorted((stack.index(top), stack.index(bottom)))
+    reach = 0
+    for index in range(low, high):
+        _, size, _, below, above = kit.cut_rules(stack[index], stack[index + 1])
+        for layer, enclosure in ((stack[index], below), (stack[index + 1], above)):
+            width, _, area = kit.metal_rules(layer)
+            reach = max(reach, size // 2 + enclosure, width // 2, snap_up(math.ceil(math.sqrt(area) / 2), kit.mfg_grid))
+    return reach
+
+
+def via_stack(kit, top, bottom, x, y, shapes):
+    """Cuts with their pads from one metal down to another at (x, y)."""
+    stack = kit.metal_stack
+    low, high = sorted((stack.index(top), stack.index(bottom)))
+    for index in range(low, high):
+        via_cut(kit, stack[index], stack[index + 1], x, y, shapes)

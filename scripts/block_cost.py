@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# Simulation cost of an extracted OTA per time point
+
+import argparse
+import json
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from giaprimlib import DesignError  # noqa: E402
+from giaprimlib.sizing.kitdata import measure  # noqa: E402
+
+PERIOD = 390.625e-9
+PERIODS = 256
+EDGE = 1e-9
+
+
+def deck(kit, cell, netlist, ota, vdd):
+    """The OTA as an integrator driven by an NRZ square wave at half the clock, R1 and C1 ideal, its trim units parked."""
+    load = ota["load"]
+    c1 = load["feedback_units"] * load["unit_f"]
+    parked = load["parked_units"] * load["unit_f"]
+    lines = [f".include {netlist}",
+             f"Vdd vdd 0 {vdd}", f"Vcm vcm 0 {vdd / 2}", f"Ib vdd ib {ota['ibias_a']}",
+             f"Vin in 0 pulse({vdd / 2 - 0.1} {vdd / 2 + 0.1} 0 {EDGE} {EDGE} {PERIOD - EDGE} {2 * PERIOD})",
+             "Ein inn vcm in vcm -1",
+             "R1p in sp 500k", "R1n inn sn 500k",
+             f"C1p sp outn {c1}", f"C1n sn outp {c1}", f"Cpp outp vcm {parked}", f"Cpn outn vcm {parked}",
+             f"Xdut sp sn outp outn vcm ib vdd 0 {cell}"]
+    control = [f"tran 1n {PERIODS * PERIOD} 0 100n", "let points = length(time)", "print points", "rusage time"]
+    return measure.deck(kit, f"cost of {cell}", "tt", "typ", 27, lines, control)
+
+
+def count(netlist):
+    text = Path(netlist).read_text()
+    devices = [line for line in text.splitlines() if re.match(r"^[Xx]\S* ", line)]
+    mos = [line for line in devices if re.search(r"(nfet|pfet|sg13_lv_[np]mos)", line)]
+    return len(mos), len(devices)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="block_cost")
+    parser.add_argument("kit")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    config = ROOT / "signoff" / f"dsm_{args.kit}.toml"
+    print(f"block cost: extracting {args.cell} from {config.name}", flush=True)
+    result = subprocess.run(["signoff", "extract", str(config), args.cell], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        print(result.stdout + result.stderr)
+        return 1
+    with tempfile.TemporaryDirectory(prefix="cost-") as folder:
+        netlist = Path(folder) / f"{args.cell}.spice"
+        shutil.copyfile(ROOT / "build" / "extracted" / f"{args.cell}.spice", netlist)
+        mos, devices = count(netlist)
+        ota = json.loads((ROOT / "build" / args.kit / "sizing.json").read_text())["ota"][args.cell]
+        vdd = measure.KITS[args.kit]["vdd"]
+        text = deck(args.kit, args.cell, netlist, ota, vdd)
+        print(f"block cost: running {PERIODS} periods at tt", flush=True)
+        try:
+            output = measure.run_output(args.kit, f"cost of {args.cell}", text)
+        except DesignError as error:
+            print(f"block cost: {error}")
+            return 1
+    points = re.search(r"^points\s*=\s*(\S+)", output, re.M)
+    seconds = re.search(r"Total analysis time.*?=\s*([\d.]+)", output)
+    if not points or not seconds:
+        print("block cost: the run printed no point count or analysis time")
+        return 1
+    points, seconds = float(points.group(1)), float(seconds.group(1))
+    print(f"block cost: {args.kit} {args.cell}: {mos} transistors of {devices} devices, {points:.0f} points "
+          f"({points / PERIODS:.1f} a period), {seconds:.2f} s, {1e3 * seconds / points:.3f} ms a point")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

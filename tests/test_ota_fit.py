@@ -1,0 +1,204 @@
+# Two-pole fit of the extracted OTAs
+
+import csv
+import importlib.util
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from giaprimlib import DesignError
+from giaprimlib.behavioural.loop import Loop
+from giaprimlib.behavioural.ota import Fit, TwoPole
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "ota_fit.py"
+SWEEP = np.logspace(0, 9, 181)
+KNOWN = TwoPole(gain=3000.0, pole1_hz=900.0, pole2_hz=9e6, zero_hz=-40e6)
+LAYOUT = {"tt": KNOWN,
+          "ss_hot_rcmin": TwoPole(gain=2500.0, pole1_hz=800.0, pole2_hz=7e6, zero_hz=-35e6),
+          "ff_cold_rcmax": TwoPole(gain=3500.0, pole1_hz=1000.0, pole2_hz=11e6, zero_hz=-45e6)}
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("ota_fit", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_sweep(path, ota, frequency=SWEEP):
+    response = ota.response(frequency)
+    lines = [" frequency         vod               vod              "]
+    lines += [f" {f:.10e}  {value.real:.10e} {value.imag:.10e} " for f, value in zip(frequency, response)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_run(build, kit, models=LAYOUT):
+    """A signoff tree of one kit with every sweep, its spec table and a report that agrees with it."""
+    script = load_script()
+    table = []
+    for ota in script.OTAS:
+        for corner, model in models.items():
+            write_sweep(script.data_path(build, kit, ota, corner), model)
+            table.append({"row": f"{ota}_unity", "where": corner, "value": f"{model.unity_hz / 1e6:.6g}",
+                          "unit": "MHz", "netlist": "layout"})
+            table.append({"row": f"{ota}_phase", "where": corner, "value": f"{model.phase_margin_deg:.6g}",
+                          "unit": "deg", "netlist": "layout"})
+
+    # Add schematic rows after the layout ones, which the reader must pass over
+    table += [{**entry, "value": f"{1.5 * float(entry['value']):.6g}", "netlist": "netlist"} for entry in table]
+    folder = build / "signoff" / f"dsm_{kit}"
+    with (folder / "spec" / "values.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["row", "where", "value", "unit", "netlist"])
+        writer.writeheader()
+        writer.writerows(table)
+    items, figures = [], {}
+    for name in dict.fromkeys(entry["row"] for entry in table):
+        rows = {entry["where"]: float(entry["value"]) for entry in table
+                if entry["row"] == name and entry["netlist"] == "layout"}
+        worst = min(rows, key=rows.get)
+        items.append({"name": name, "status": "pass",
+                      "text": f"{rows[worst]:g} (at least 0) at {worst}; 3 values from {min(rows.values()):g} to "
+                              f"{max(rows.values()):g}"})
+        figures[f"spec.{name}"] = rows[worst]
+    report = {"figures": figures, "checks": {"spec": {"status": "pass", "items": items}}}
+    (folder / "report.json").write_text(json.dumps(report, indent=1))
+    return folder
+
+
+def test_fit_of_a_written_sweep_returns_the_known_model(tmp_path):
+    print(f"fitting a wrdata sweep written from A0 = {KNOWN.gain:g}, poles {KNOWN.pole1_hz:g} and "
+          f"{KNOWN.pole2_hz:g} Hz, zero {KNOWN.zero_hz:g} Hz")
+    script = load_script()
+    result, top, points = script.fit_file(write_sweep(tmp_path / "ota1_dm.data", KNOWN))
+    ota = result.ota
+    print(f"  fitted A0 = {ota.gain:.6g}, poles {ota.pole1_hz:.6g} and {ota.pole2_hz:.6g} Hz, zero {ota.zero_hz} Hz, "
+          f"unity gain {result.unity_hz / 1e6:.4f} MHz, {points} points up to {top:.4g} Hz")
+    assert ota.gain == pytest.approx(KNOWN.gain, rel=0.01)
+    assert ota.pole1_hz == pytest.approx(KNOWN.pole1_hz, rel=0.01)
+    assert ota.pole2_hz == pytest.approx(KNOWN.pole2_hz, rel=0.01)
+    assert ota.zero_hz == pytest.approx(KNOWN.zero_hz, rel=0.01)
+    assert result.unity_hz == pytest.approx(KNOWN.unity_hz, rel=0.01)
+    assert result.phase_margin_deg == pytest.approx(KNOWN.phase_margin_deg, rel=0.01)
+
+    # The window must end within one sweep step of three times the unity-gain frequency
+    step = SWEEP[1] / SWEEP[0]
+    assert script.WINDOW * KNOWN.unity_hz / step < top <= script.WINDOW * KNOWN.unity_hz
+    assert points == np.count_nonzero(SWEEP < top * np.sqrt(step))
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("word", "not a number"),
+    ("short row", "holds 2 values, expected 3"),
+    ("header only", "holds 0 frequencies"),
+    ("missing", "is missing"),
+])
+def test_a_damaged_sweep_raises(tmp_path, damage, message):
+    print(f"reading a sweep with damage: {damage}")
+    script = load_script()
+    path = write_sweep(tmp_path / "ota2_dm.data", KNOWN)
+    lines = path.read_text().splitlines()
+    if damage == "word":
+        lines[40] = lines[40].replace(lines[40].split()[1], "nan-ish")
+    elif damage == "short row":
+        lines[40] = " ".join(lines[40].split()[:2])
+    elif damage == "header only":
+        lines = lines[:1]
+    path.write_text("\n".join(lines) + "\n")
+    if damage == "missing":
+        path.unlink()
+    with pytest.raises(DesignError, match=message):
+        script.fit_file(path)
+
+
+def test_a_missing_sweep_stops_the_table(tmp_path):
+    print("fitting a kit whose tree lacks the ota2 ff_cold_rcmax sweep")
+    script = load_script()
+    write_run(tmp_path, "sky130")
+    script.data_path(tmp_path, "sky130", "ota2", "ff_cold_rcmax").unlink()
+    with pytest.raises(DesignError, match="ff_cold_rcmax"):
+        script.fit_kit("sky130", tmp_path)
+
+
+def test_table_puts_the_bench_beside_the_fit(tmp_path):
+    print("fitting a written tree of one kit and checking each row against its model and the bench values")
+    script = load_script()
+    write_run(tmp_path, "sg13g2")
+    rows = script.fit_kit("sg13g2", tmp_path)
+    assert [(row.ota, row.corner) for row in rows] == [(ota, corner) for ota in script.OTAS for corner in LAYOUT]
+    for row in rows:
+        model = LAYOUT[row.corner]
+        print(f"  {row.ota} {row.corner}: fu {row.result.unity_hz / 1e6:.4f} against {row.bench_unity_hz / 1e6:.4f} "
+              f"MHz, PM {row.result.phase_margin_deg:.2f} against {row.bench_phase_deg:.2f} deg")
+        assert row.result.unity_hz == pytest.approx(model.unity_hz, rel=0.01)
+        assert row.bench_unity_hz == pytest.approx(model.unity_hz, rel=1e-5)
+        assert row.bench_phase_deg == pytest.approx(model.phase_margin_deg, rel=1e-5)
+        assert not row.poor
+        text = script.table_row(row)
+        assert f"{20 * np.log10(model.gain):.1f}" in text
+        assert f"{model.zero_hz / 1e6:+.1f}" in text and "poor" not in text
+
+
+def test_table_marks_a_poor_fit_and_the_zero_sign():
+    print("formatting rows with a right-half-plane zero and a 15 % error, and with a left-half-plane zero and 2 %")
+    script = load_script()
+    right = TwoPole(gain=1000.0, pole1_hz=5e3, pole2_hz=20e6, zero_hz=-60e6)
+    left = TwoPole(gain=1000.0, pole1_hz=5e3, pole2_hz=20e6, zero_hz=60e6)
+    rows = [script.Row(kit="sky130", ota="ota2", corner="tt", result=Fit(ota, ota.unity_hz, ota.phase_margin_deg,
+                                                                          error),
+                       top_hz=1e7, points=100, bench_unity_hz=4.9e6, bench_phase_deg=60.0)
+            for ota, error in ((right, 0.15), (left, 0.02))]
+    poor, good = (script.table_row(row) for row in rows)
+    print(f"  {poor}\n  {good}")
+    assert "-60.0" in poor and "poor fit" in poor and "15.0%" in poor
+    assert "+60.0" in good and "poor" not in good
+    assert "1 of 2 fits are poor" in script.fit_report(rows)
+    assert "poor" not in script.fit_report(rows[1:])
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"tt": 3.1, "ss_hot_rcmin": 2.9, "ff_cold_rcmax": 3.5}, "ss_hot_rcmin"),
+    ({"tt": 3.1, "ss_hot_rcmin": 3.5, "ff_cold_rcmax": 2.9}, "ff_cold_rcmax"),
+])
+def test_least_corner_in_both_orders(values, expected):
+    print(f"picking the least of {values}")
+    assert load_script().least_corner(values) == expected
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("stale report", "from different runs"),
+    ("no corner", "no ota1_unity of the layout at ff_cold_rcmax"),
+    ("no table", "values.csv is missing"),
+    ("no report", "report.json is missing"),
+])
+def test_bench_values_that_disagree_or_are_missing_raise(tmp_path, damage, message):
+    print(f"reading the bench values with damage: {damage}")
+    script = load_script()
+    folder = write_run(tmp_path, "sky130")
+    if damage == "stale report":
+        report = json.loads((folder / "report.json").read_text())
+        report["figures"]["spec.ota2_phase"] += 1.0
+        (folder / "report.json").write_text(json.dumps(report))
+    elif damage == "no corner":
+        lines = (folder / "spec" / "values.csv").read_text().splitlines()
+        kept = [line for line in lines if not line.startswith("ota1_unity,ff_cold_rcmax")]
+        (folder / "spec" / "values.csv").write_text("\n".join(kept) + "\n")
+    elif damage == "no table":
+        (folder / "spec" / "values.csv").unlink()
+    else:
+        (folder / "report.json").unlink()
+    with pytest.raises(DesignError, match=message):
+        script.bench_values(tmp_path, "sky130")
+
+
+def test_fitted_loop_places_each_model_in_its_own_integrator():
+    print("building the loop with distinct fitted OTAs and checking which integrator holds each")
+    script = load_script()
+    ideal = Loop(k1=0.3, k2=0.342, dac2=0.154, g=2.618e-3, delay=0.018)
+    first, second = LAYOUT["ss_hot_rcmin"], LAYOUT["ff_cold_rcmax"]
+    loop = script.fitted_loop(ideal, first, second)
+    assert loop.ota1 is first and loop.ota2 is second
+    assert (loop.k1, loop.k2, loop.dac2, loop.g, loop.delay) == (ideal.k1, ideal.k2, ideal.dac2, ideal.g, ideal.delay)

@@ -21,7 +21,7 @@ Two commands do all the set-up.
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv/`, installs the package, builds every layout and netlist of both kits from source (today the primitives) into `build/KIT/gds/`, `build/KIT/netlist/` and `build/KIT/report/layout.md`, and sizes the modulator on both kits into `build/KIT/sizing.json` |
+| `make` | creates `.venv/`, installs the package, sizes the modulator on both kits into `build/KIT/sizing.json`, then builds every layout, netlist and testbench of both kits from source (today the primitives and the two OTAs) into `build/KIT/gds/`, `build/KIT/netlist/`, `build/KIT/bench/` and `build/KIT/report/layout.md` |
 | `make check` | runs `make`, then pytest, then the layout check on every built cell of both kits, then the kit's KLayout LVS on every SG13G2 cell, then `signoff run` on every configuration under `signoff/`, and prints `signoff/pending` |
 
 Each signoff log is kept in `build/signoff-NAME.txt`. The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` accepts it so that work in progress can land. Any other verdict, or a non-zero exit, makes `make check` fail after every configuration has been run.
@@ -104,13 +104,30 @@ Every mirror is one row of two-finger units laid out as a palindrome, so each de
 
 The fault `diffpair_source_strap_cut` cuts one source strip of the pair to a single contact in a copy, and the imbalance row must fail on it. The fault `cap_array_spacing` places the units that share a plate at a quarter of the kit's MIM spacing in a copy, and drc must fail. The fault `guard_ring_gap` cuts 0.4 um out of the bottom side of the ring of `diffpair_m_ring` in a copy of the built GDS, and the layout check must say "guard ring open".
 
+## OTA
+
+OTA1 and OTA2 are fully differential two-stage Miller OTAs with a nulling resistor and continuous-time common-mode feedback through sense resistors, composed of the diff pair, mirror, cap array, resistor array and guard ring alone. The sizing draws them from the entries `kits.KIT.ota1` and `ota2` of `design/dsm.yaml` and the kit tables, and the cells `ota1` and `ota2` are signed off after extraction in `signoff/dsm_sky130.toml` and `signoff/dsm_sg13g2.toml` by two testbenches of the project's own:
+
+| bench | rows |
+|---|---|
+| `otaN_ac` | DC gain, unity-gain frequency and phase margin with the integrator's load and 31 parked trim units, the common-mode loop's phase margin, input-referred noise over 1.25 to 20 kHz, the input pair's and tail's saturation margins at VCM, and the supply current |
+| `otaN_swing` | differential gain with each output 0.15 V from its rail |
+
+On SKY130 every OTA row is met at the three corners. On SG13G2 the DC gain of both OTAs and the noise and swing gain of OTA1 are listed misses. The design, the measured figures, the device counts, the cost per time point and the two-pole fits fed back into the loop model are in `doc/ota.rst`, and the runs at the crossings in `doc/crossings.rst`.
+
+| command | what it does |
+|---|---|
+| `python scripts/block_cost.py KIT CELL` | runs an extracted OTA as an integrator for 256 periods at tt and prints its devices and cost per time point |
+| `python scripts/ota_fit.py` | fits a two-pole model to each extracted OTA at each corner from the last `signoff run`, and runs the loop model with the fits (about 75 s) |
+| `python scripts/ota_bandwidth.py` | the OTA2 bandwidth study on the loop model with two-pole OTAs |
+
 ## Layout check
 
 Extraction cannot see a guard ring with a gap or a row without its dummies, so `make check` runs a check of the project's own on every built cell of both kits (`make layout-check`):
 
     python -m giaprimlib.layout.check KIT GDS...
 
-It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*` or `switchquad_*` a ring. In a cap array every unit must face a MIM of the dummy edge on each of its four sides, along its whole edge, and every MIM of another size than the unit must have both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
+It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*`, `switchquad_*` or `ota*` a ring. In a block, only the rows marked by the text "matched" on the kit's text layer need their dummies, and a mark that lies on no row is a fault. In a cap array every unit must face a MIM of the dummy edge on each of its four sides, along its whole edge, and every MIM of another size than the unit must have both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
 
 ## LVS
 
@@ -127,7 +144,7 @@ The sizing reads `design/dsm.yaml`, the locked limits files and the kit tables i
 | command | what it does |
 |---|---|
 | `make kitdata` | measures the kit tables again with ngspice (a few seconds per kit) |
-| `make sizing-report` | sizes both kits and writes `doc/sizing.rst` with the longer tables (about 2 CPU minutes) |
+| `make sizing-report` | sizes both kits and writes `doc/sizing.rst` with the longer tables, taking the OTA currents from the last `signoff run` of each dsm configuration (about 3 CPU minutes) |
 | `make model-speed` | times the behavioural model over 65,536 cycles |
 
 The kit tables and `doc/sizing.rst` are generated and committed with their generators. Regenerate them rather than editing them.
