@@ -19,11 +19,11 @@ Plan of the loop and budgets
    * - With a noise transfer function of (1 - z^-1)^2, a 1-bit quantizer, OSR 64 and a -6 dBFS tone, the ideal loop reaches only 69.3 dB SQNR at the median and 65.8 dB at the worst start, so the sndr row falls to 68 dB or below once thermal noise is added.
      - Blocker
      - A resonator from integrator 2 back to integrator 1 places a noise zero in the band (now at 12 kHz, see below). The stretch SNDR of 74 dB is expected out of reach.
-     - ``tests/test_behavioural.py`` (the ideal loop stays under 73.2 dB, and the resonator raises the median), the SQNR tables of ``doc/sizing.rst``, and the sndr row, whose bench is not built yet.
+     - ``tests/test_behavioural.py`` (the ideal loop stays under 73.2 dB, and the resonator raises the median), the SQNR tables of Modulator sizing, and the sndr row, whose bench is not built yet.
    * - With k1 k2 = 1 and a DAC2 weight of 1.5, integrator 2 swings 3.7 to 6 FS at -3 dBFS (1.85 V per side on SKY130 against 0.66 V allowed), and clipping it drops SQNR to 50 dB.
      - Blocker
      - Integrator 2 and DAC2 are scaled together by c, which leaves the 1-bit decisions unchanged. The sizing gives c of about 0.1.
-     - ``tests/test_behavioural.py::test_scaling_of_integrator_two_leaves_the_bits``, the swing table of ``doc/sizing.rst``, ``tests/test_sizing.py`` (every swing row within 75%), and the swing_margin row, whose bench is not built yet.
+     - ``tests/test_behavioural.py::test_scaling_of_integrator_two_leaves_the_bits``, the swing table of Modulator sizing, ``tests/test_sizing.py`` (every swing row within 75%), and the swing_margin row, whose bench is not built yet.
    * - At k1 = 0.5, integrator 1 peaks at 1.17 FS (0.585 V of 0.66 V on SKY130 at 1.62 V), and the margin turns negative at the low-RC end.
      - Major
      - k1 is sized at the highest loop gain that trim and drift allow and at the lowest supply, for a peak of at most 75% of the allowed swing over 65,536 cycles, on the loop with real OTAs (k1 0.30 on SKY130 and 0.283 on SG13G2).
@@ -31,11 +31,11 @@ Plan of the loop and budgets
    * - The resistors' negative temperature coefficients made the slow-hot and fast-cold corners partly cancel, so the corners missed the RC extremes (0.59 to 1.59 times typical on SG13G2), where the ideal SQNR dropped to 58.6 dB and integrator 1 clipped.
      - Blocker (SG13G2)
      - The extreme corners are the RC extremes (ss_hot_rcmin and ff_cold_rcmax), and both integrator capacitors carry a 5-bit trim found from an on-chip replica.
-     - The trim tables of ``doc/sizing.rst`` and ``tests/test_sizing.py`` (the array covers every corner from -40 to 85 C). The sndr, jitter and overload rows and the crossing runs are not built yet.
+     - The trim tables of Modulator sizing and ``tests/test_sizing.py`` (the array covers every corner from -40 to 85 C). The sndr, jitter and overload rows and the crossing runs are not built yet.
    * - The DAC, reference and OTA entries of the noise budget were 2 to 3.5 dB optimistic.
      - Major
      - DAC sources at gm/Id of 4 or less with gates filtered near 100 Hz, OTA1 under 130 nV/rtHz (SKY130) and 90 nV/rtHz (SG13G2), R1 of 250 kOhm on SG13G2. At gm/Id 4 the DAC1 entry is -84.5 dB on SKY130, not the -87 dB budgeted, and the sum still meets -78 dB.
-     - The noise budget of ``doc/sizing.rst``, ``tests/test_sizing.py::test_r1_noise_against_hand_calculation``, and the sndr bench's noise replica, which is not built yet.
+     - The noise budget of Modulator sizing, ``tests/test_sizing.py::test_r1_noise_against_hand_calculation``, and the sndr bench's noise replica, which is not built yet.
    * - With a static DAC state and only C1 around OTA1, the noise replica's summing nodes sit at VCM plus or minus I R1 and the outputs rail, so the noise analysis reports a meaningless figure.
      - Major
      - The replica cancels the DAC current with the matching DC input, closes a testbench-only DC servo under 10 Hz, and fails unless the summing nodes and outputs sit at VCM.
@@ -51,7 +51,7 @@ Plan of the loop and budgets
    * - Doubling the DAC unit's width in a ratioed mirror doubles its reference too, and planting the fault on the ratio of both DACs grows the integrators only 1.1 to 1.7 times.
      - Major
      - The fault doubles the unit's mirror ratio against its reference device and fails the DAC's own row dac_ratio. In the model both DAC units doubled grow integrator 1 about 1.5 times and leave integrator 2 within 6%, while DAC1 alone doubled makes the loop unstable.
-     - The fault table of ``doc/sizing.rst``. The dac_unit_doubled fault is not built yet.
+     - The fault table of Modulator sizing. The dac_unit_doubled fault is not built yet.
    * - Under a layout fault a testbench can read only nets labelled in the top cell, and the integrator outputs carried no label.
      - Major
      - Every probed net (the four integrator outputs) is labelled in the dsm top cell.
@@ -63,11 +63,11 @@ Plan of the loop and budgets
    * - 8 ns for the comparator and latch alone exceeds 2% of T before the DAC drivers are counted.
      - Minor
      - The comparator and latch must settle in under 5 ns and the drivers in under 2 ns at ss_hot_rcmin. The model takes 1.8% of T (7 ns), and a delay of 4% costs up to 1 dB of median SQNR.
-     - The delay costs of ``doc/sizing.rst``. The comparator_delay row is not built yet.
+     - The delay costs of Modulator sizing. The comparator_delay row is not built yet.
    * - A code set once at start-up does not hold over temperature: on SG13G2 rhigh moves from 1.164 to 0.874 of its 27 C value (kit table), so a die trimmed at -40 C and warmed to 85 C runs at a loop gain of about 1.33, its integrators grow about 1.33 times and its noise zero moves up. Each corner's bench trimmed again at its own temperature, so the rows could not see it.
      - Major
      - The trim is redone after a re-trim interval of temperature, and the extreme corners' benches trim at the corner's temperature moved by that interval toward 27 C. A static code gives a loop gain of 1.32 to 1.37 on both kits and a median SQNR of 66 to 67 dB in the model.
-     - The static-code and bench-condition tables of ``doc/sizing.rst``. The sndr and overload benches with the shifted trim temperature are not built yet.
+     - The static-code and bench-condition tables of Modulator sizing. The sndr and overload benches with the shifted trim temperature are not built yet.
    * - A symmetric resonator T network (125 kOhm arms, 500 Ohm shunt) loads integrator 1's summing node with about one arm, which raises OTA1's noise gain to 3 and adds twice R1's noise, about 67.5 dB SNDR at 27 C. A noise replica without the T network reported about 70 dB.
      - Major
      - The T network has an arm of 40 units (8 R1) at the summing node and the division at integrator 2's side, so OTA1's noise gain is 1.122 and the arm's entry is about -94 dB. The sndr bench's noise replica must hold the T network with its far end at VCM.
@@ -79,11 +79,11 @@ Plan of the loop and budgets
    * - The SQNR of a 4096-cycle record depends on the loop's start, and the worst of ten starts lies 1 to 4 dB under the median, so the margin was smaller than budgeted.
      - Major
      - The budget takes the worst of ten starts at each bench's own loop gain, and the sizing states the expected SNDR at the worst and the median start.
-     - The SQNR and expected-SNDR tables of ``doc/sizing.rst``.
+     - The SQNR and expected-SNDR tables of Modulator sizing.
    * - A 4-bit array stepped 12% at its low end, and a search on "code too low" truncates, so the error was one-sided and up to a whole step.
      - Major
      - A 5-bit array, a replica whose fixed part is half a step small so the search ends on the nearest code, and one adverse step in the extreme corners' benches.
-     - ``tests/test_behavioural.py::test_trim_search_rounds_to_the_nearest_code`` and ``test_trim_search_ends_of_range``, and the bench-condition table of ``doc/sizing.rst``.
+     - ``tests/test_behavioural.py::test_trim_search_rounds_to_the_nearest_code`` and ``test_trim_search_ends_of_range``, and the bench-condition table of Modulator sizing.
    * - The replica was reset on the edge at which it was sampled, which drops it by about 4% of VREF in the first nanosecond, always toward "code too high".
      - Major
      - The replica charges for a whole period on alternate periods and is reset half a period after the sample.
@@ -91,11 +91,11 @@ Plan of the loop and budgets
    * - The replica and the integrators shared their trim pins, so each search ran on the live loop and moved its code by up to eight steps.
      - Major
      - The replica has its own code pins (RTRIM), and TRIM moves one step every 64 periods in operation. A jump of five codes at once raises integrator 2's peak from about 0.95 to about 1.2 FS at the highest loop gain in the model.
-     - ``tests/test_behavioural.py::test_one_step_code_change_keeps_the_loop``, ``tests/test_sizing.py::test_one_step_at_the_highest_loop_gain`` (a listed miss on SG13G2, where one step costs 1.4 dB of median SQNR) and the code-step table of ``doc/sizing.rst``. The transistor-level code-step run is not built yet.
+     - ``tests/test_behavioural.py::test_one_step_code_change_keeps_the_loop``, ``tests/test_sizing.py::test_one_step_at_the_highest_loop_gain`` (a listed miss on SG13G2, where one step costs 1.4 dB of median SQNR) and the code-step table of Modulator sizing. The transistor-level code-step run is not built yet.
    * - The worst-start margin at 85 C on SG13G2 was 0.4 dB, because every thermal entry rises by 0.8 dB at 85 C.
      - Major
      - Thermal noise and distortion at most -78 dB at 27 C on both kits (-78.8 and -78.2 dB sized).
-     - ``tests/test_sizing.py`` (the sum against the description's limit) and the noise budget of ``doc/sizing.rst``.
+     - ``tests/test_sizing.py`` (the sum against the description's limit) and the noise budget of Modulator sizing.
    * - The CI budget assumed an 8-core machine, while CI must end within 60 minutes on 2 cores.
      - Major
      - The whole ``make check`` is held under 120 CPU minutes.
@@ -115,11 +115,11 @@ Sizing
    * - With the zero at 10 kHz the window of loop gain where the worst start stays within 0.5 dB of nominal is centred near 1.1, so the low end of the trimmed range falls outside it.
      - Major
      - The zero is placed at 12 kHz, where the window is centred near 1.
-     - The zero-placement table of ``doc/sizing.rst`` and ``tests/test_sizing.py`` (the zero within 3% of 12 kHz).
+     - The zero-placement table of Modulator sizing and ``tests/test_sizing.py`` (the zero within 3% of 12 kHz).
    * - OTA2's unity-gain frequency of 5 MHz acts as excess loop delay and costs 0.7 to 1.9 dB of median SQNR.
      - Major
-     - OTA2's budget is 20 MHz.
-     - The OTA and delay costs of ``doc/sizing.rst``. The OTA bench is not built yet.
+     - OTA2's budget was 20 MHz. The two-pole study later set it at 7.5 MHz or more, with DAC2 re-tuned (section OTA below).
+     - The OTA and delay costs of Modulator sizing, the ``ota2_unity`` row of ``ota2_ac``, and ``scripts/ota_fit.py``.
    * - The SKY130 resistor xhigh_po declares about -2470 ppm/K in the kit's model file, not -1500 ppm/K, and ngspice does not apply it, so the simulated resistor is flat and the SKY130 benches cannot show drift.
      - Major
      - The trim range and re-trim interval use the declared coefficients. The benches' blindness stays a listed miss. Scaling the resistor by the declared ratio in the SKY130 benches is a possible cure for the bench issue.
@@ -131,7 +131,7 @@ Sizing
    * - Parked trim units load the OTA outputs, most at code 0, and a single-stage OTA's bandwidth falls with the load, which costs SQNR as a slow OTA2 does.
      - Major
      - Each OTA's unity-gain budget holds with all 31 units parked.
-     - The block budgets of ``doc/sizing.rst`` and the rule in ``design/dsm.yaml``. The OTA bench is not built yet.
+     - The block budgets of Modulator sizing, the rule in ``design/dsm.yaml``, and ``ota1_ac`` and ``ota2_ac``, which load each OTA with all 31 units parked.
    * - The residual after trim assumes a trim comparator offset of 5 mV, while the only comparator row allows 30 mV, which would widen the residual by up to 4.6% of loop gain.
      - Major
      - A row of the project's own, trim_comparator_offset (3 sigma at most 5 mV, 30 samples).
@@ -147,7 +147,7 @@ Sizing
    * - The benches run at loop gains of about 0.91 to 1.04 and from one start, never at the bounds, where the worst of ten starts is lower.
      - Minor
      - None. The bounds stack every error at its worst, and the expected SNDR at the bounds is stated.
-     - The SQNR table of ``doc/sizing.rst`` at the bounds.
+     - The SQNR table of Modulator sizing at the bounds.
    * - A reading of the sizing gave the series arm of the T network as 9 units, which moves the zero to 14 kHz.
      - None
      - None, because the sizing writes 13 units on both kits from its own values. A netlist check of the zero from the drawn T network comes with the netlists.

@@ -113,7 +113,7 @@ OTA1 and OTA2 are fully differential two-stage Miller OTAs with a nulling resist
 | `otaN_ac` | DC gain, unity-gain frequency and phase margin with the integrator's load and 31 parked trim units, the common-mode loop's phase margin, input-referred noise over 1.25 to 20 kHz, the input pair's and tail's saturation margins at VCM, and the supply current |
 | `otaN_swing` | differential gain with each output 0.15 V from its rail |
 
-On SKY130 every OTA row is met at the three corners. On SG13G2 the DC gain of both OTAs and the noise and swing gain of OTA1 are listed misses. The design, the measured figures, the device counts, the cost per time point and the two-pole fits fed back into the loop model are in `doc/ota.rst`, and the runs at the crossings in `doc/crossings.rst`.
+On SKY130 every OTA row is met at the three corners. On SG13G2 the DC gain of both OTAs and the noise and swing gain of OTA1 are listed misses. The design, the measured figures, the device counts, the cost per time point and the two-pole fits fed back into the loop model are in the document Two-stage OTA, and the runs at the crossings in Runs at the crossings, section OTA (both under `doc/`).
 
 | command | what it does |
 |---|---|
@@ -139,7 +139,7 @@ The deck reads MOS devices as M elements, while the ngspice schematics call the 
 
 ## Sizing and the behavioural model
 
-The sizing reads `design/dsm.yaml`, the locked limits files and the kit tables in `giaprimlib/sizing/kitdata/`, and fixes every loop coefficient, component, trim setting and block budget of the modulator. Its method, its tables and the places where it departs from the architecture are in `doc/sizing.rst`. The behavioural loop model that it uses is in `giaprimlib/behavioural/`, and every SNDR figure of the project comes from `giaprimlib/measure/spectrum.py`.
+The sizing reads `design/dsm.yaml`, the locked limits files and the kit tables in `giaprimlib/sizing/kitdata/`, and fixes every loop coefficient, component, trim setting and block budget of the modulator. Its method, its tables and the places where it departs from the architecture are in the document Modulator sizing, under `doc/`. The behavioural loop model that it uses is in `giaprimlib/behavioural/`, and every SNDR figure of the project comes from `giaprimlib/measure/spectrum.py`.
 
 | command | what it does |
 |---|---|
