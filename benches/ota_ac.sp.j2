@@ -33,10 +33,10 @@ set wr_vecnames
 op
 let gate_a = v(inp)
 let gate_b = v(inn)
-let drain_a = v({{ drain_a }})
-let drain_b = v({{ drain_b }})
+let drain_a = v(xdut.xa)
+let drain_b = v(xdut.xb)
 let tail_node = v(xdut.t)
-let tail_gate = v({{ tail_gate }})
+let tail_gate = v(ibias)
 alter Vrga dc = $&gate_a
 alter Vrgb dc = $&gate_b
 alter Vrda dc = $&drain_a

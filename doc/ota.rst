@@ -207,7 +207,7 @@ On SG13G2 two stages of low-voltage devices at 1.08 V do not reach the DC gain. 
 Area, device count and simulation cost
 --------------------------------------
 
-The areas are signoff's figures. Every finger and dummy of the extracted OTA is a device that every modulator run pays for, and the architecture budgets 30 MOS devices for each OTA. The cost is measured by ``scripts/block_cost.py KIT CELL``, which runs the extracted OTA as an integrator driven by an NRZ square wave at half the clock for 256 periods at tt.
+The areas are signoff's figures. Every finger and dummy of the extracted OTA is a device that every modulator run pays for, and the architecture budgets 30 MOS devices for each OTA. The cost is measured by ``scripts/block_cost.py KIT CELL``, which runs the extracted OTA as an integrator with the kit's R1, driven by an NRZ square wave at half the clock, for 256 periods at tt. The four runs below were made one at a time. Made four at once, they read 18 to 32% higher.
 
 .. list-table::
    :header-rows: 1
@@ -223,25 +223,25 @@ The areas are signoff's figures. Every finger and dummy of the extracted OTA is 
      - 28
      - 72
      - 16.9
-     - 0.679
+     - 0.563
    * - SKY130 ota2
      - 7,611
      - 30
      - 58
      - 16.9
-     - 0.444
+     - 0.358
    * - SG13G2 ota1
      - 13,273
      - 30
      - 74
      - 16.9
-     - 0.538
+     - 0.457
    * - SG13G2 ota2
      - 10,539
      - 32
      - 72
      - 16.9
-     - 0.674
+     - 0.512
 
 The SG13G2 ota2 is two devices over its budget, because its output sinks need two fingers under the 10 um limit.
 

@@ -1,12 +1,11 @@
 # Cell builder
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
 from giaprimlib import DesignError
-from giaprimlib.cells import CAPARRAY_SIZES, catalogue, drawn_density, signed_off
+from giaprimlib.cells import CAPARRAY_SIZES, catalogue, drawn_density, signed_off, sizing
 from giaprimlib.kits import load_kit
 from giaprimlib.layout.export import extent, write_gds
 from giaprimlib.measure import ota as ota_benches
@@ -38,10 +37,8 @@ def build(kit_name, out):
         density = f"{drawn_density(kit, name):.2f}" if name in CAPARRAY_SIZES else ""
         rows.append(f"| {name} | {width:.3f} | {height:.3f} | {width * height:.1f} | {density} | laygo2 | none | {status} |")
 
-    # Render the block benches from the sizing
-    sizing = folder / "sizing.json"
-    if sizing.is_file():
-        ota_benches.render(kit_name, json.loads(sizing.read_text()), folder / "bench")
+    # Render the block benches from the sizing that drew the blocks
+    ota_benches.render(kit_name, sizing(kit), folder / "bench")
 
     # Write the layout report
     report = [f"# Layout report, {kit_name}", "",

@@ -56,6 +56,7 @@ CAP_BASE = {"sky130": 22, "sg13g2": 17}
 RING_CLEARANCE = 600
 # Blocks drawn from the sizing
 BLOCKS = ("ota1", "ota2")
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def in_ring(kit, name, pair, kind, body="B"):
@@ -129,12 +130,19 @@ def catalogue(kit):
     return cells
 
 
-def block_sizing(kit):
-    """The OTA entries of the kit's sizing, which make writes before it draws the blocks."""
-    path = Path(__file__).resolve().parents[1] / "build" / kit.name / "sizing.json"
+def sizing(kit, root=ROOT):
+    """The kit's sizing, which make writes before it draws the blocks."""
+    path = Path(root) / "build" / kit.name / "sizing.json"
     if not path.is_file():
         raise DesignError(f"{path} is missing: run the sizing (make) before drawing the blocks")
-    return json.loads(path.read_text())["ota"]
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path} is not valid JSON: {error}") from None
+
+
+def block_sizing(kit):
+    return sizing(kit)["ota"]
 
 
 def capacitors(kit, name):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from giaprimlib import DesignError
+from giaprimlib import DesignError, cells
 from giaprimlib.blocks import ota as block
 from giaprimlib.cells import RES_LENGTHS
 from giaprimlib.kits import KITS, load_kit
@@ -141,8 +141,20 @@ def test_refusals():
         ota.design("sky130", load_table("sky130"), Passives.load("sky130"), kit_entries, {"c1_f": 2.6e-12, "c2_f": 0.6e-12,
                                                                        "r2_units": 18, "t_series_units": 13,
                                                                        "r_unit_ohm": 1e5, "r_unit_length_um": 13.6},
-                   {"unit": 0.03, "fixed_units": 22})
+                   {"unit": 0.03, "fixed_units": 22, "bits": 5})
     amplifier = dict(sized("sky130")["ota1"])
     amplifier["devices"] = {name: size for name, size in amplifier["devices"].items() if name != "MPA"}
     with pytest.raises(DesignError, match="the OTA sizing has no device MPA"):
         block.rows(amplifier)
+
+
+def test_blocks_need_a_readable_sizing(tmp_path):
+    print("reading the sizing of a checkout that has none, and of one whose sizing is cut short")
+    kit = load_kit("sky130")
+    with pytest.raises(DesignError, match="sizing.json is missing: run the sizing"):
+        cells.sizing(kit, tmp_path)
+    path = tmp_path / "build" / "sky130" / "sizing.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"ota": {')
+    with pytest.raises(DesignError, match="is not valid JSON"):
+        cells.sizing(kit, tmp_path)

@@ -57,8 +57,8 @@ Rsb OUTN CM {rs} noisy=0
 Ccm CM VSS {ccm}
 Cff VCM CM {cff}
 Vt T VSS {t}
-Vda {drain_a} VSS {da}
-Vdb {drain_b} VSS {db}
+Vda XA VSS {da}
+Vdb XB VSS {db}
 .ends {cell}
 """
 
@@ -69,18 +69,14 @@ MACRO = {"gm1": 1e-4, "r1": 1e8, "p1": 500.0, "p2": 8e6, "gcm": 1e-4, "rc1": 1e6
 
 def behavioural(kit, cell="ota1", offset=0.0, limit=None, da=None, db=None, t=0.3, nb=0.75, cff=0.0):
     vdd = SUPPLY[kit]
-    devices = SIZING[kit]["ota"][cell]["devices"]
-    drains = ("D1A", "D1B") if "MCA" in devices else ("XA", "XB")
-
-    # The tail gate is NB below a cascode-bias diode, else the IBIAS pin, which then takes the bias current
-    bias = f"Rbias IBIAS VSS 50k noisy=0\nVnb NB VSS {nb}" if "MRC" in devices else f"Vnb IBIAS VSS {nb}"
+    # The tail gate is the IBIAS pin, which takes the bias current
     return BEHAVIOURAL.format(
-        bias=bias, cell=cell, supply=MACRO["supply"], rn=MACRO["rn"], gm1=MACRO["gm1"], r1=MACRO["r1"],
+        bias=f"Vnb IBIAS VSS {nb}", cell=cell, supply=MACRO["supply"], rn=MACRO["rn"], gm1=MACRO["gm1"], r1=MACRO["r1"],
         c1=1 / (2 * math.pi * MACRO["r1"] * MACRO["p1"]), c2=1 / (2 * math.pi * 1e3 * MACRO["p2"]),
         gcm=MACRO["gcm"], rc1=MACRO["rc1"], cc1=1 / (2 * math.pi * MACRO["rc1"] * MACRO["pc1"]),
         cc2=1 / (2 * math.pi * 1e3 * MACRO["pc2"]), base=vdd / 2 + offset, half=(limit or 10 * vdd) / 2,
         limit=limit or 10 * vdd, rs=MACRO["rs"], ccm=1 / (2 * math.pi * MACRO["rs"] / 2 * MACRO["ph"]),
-        cff=cff, t=t, drain_a=drains[0], drain_b=drains[1], da=da or vdd / 2, db=db or vdd / 2)
+        cff=cff, t=t, da=da or vdd / 2, db=db or vdd / 2)
 
 
 def run_bench(tmp_path, kit, bench, cell_text, cell="ota1", name="run", at_op=(), control=None):
@@ -122,11 +118,10 @@ def printed(text):
 
 # Two-stage Miller OTA on the kit models, each finger its own device as an extracted netlist has it
 TERMINALS = {
-    "M1A": ("DA", "INP", "T", "VSS"), "M1B": ("DB", "INN", "T", "VSS"),
-    "MCA": ("XA", "IBIAS", "D1A", "VSS"), "MCB": ("XB", "IBIAS", "D1B", "VSS"),
-    "MR": ("NB", "NB", "VSS", "VSS"), "MRC": ("IBIAS", "IBIAS", "NB", "VSS"),
-    "MT": ("T", "NB", "VSS", "VSS"), "MTC": ("TC", "NB", "VSS", "VSS"),
-    "MSA": ("OUTP", "NB", "VSS", "VSS"), "MSB": ("OUTN", "NB", "VSS", "VSS"),
+    "M1A": ("XA", "INP", "T", "VSS"), "M1B": ("XB", "INN", "T", "VSS"),
+    "MR": ("IBIAS", "IBIAS", "VSS", "VSS"),
+    "MT": ("T", "IBIAS", "VSS", "VSS"), "MTC": ("TC", "IBIAS", "VSS", "VSS"),
+    "MSA": ("OUTP", "IBIAS", "VSS", "VSS"), "MSB": ("OUTN", "IBIAS", "VSS", "VSS"),
     "MLA": ("XA", "NC", "VDD", "VDD"), "MLB": ("XB", "NC", "VDD", "VDD"), "MD": ("NC", "NC", "VDD", "VDD"),
     "MQA": ("NC", "CM", "TC", "VSS"), "MQB": ("VDD", "VCM", "TC", "VSS"),
     "MPA": ("OUTP", "XA", "VDD", "VDD"), "MPB": ("OUTN", "XB", "VDD", "VDD"),
@@ -137,16 +132,10 @@ PASSIVES = {"sky130": {"cc": 2e-12, "rz": 3e3, "rs": 5e5}, "sg13g2": {"cc": 2e-1
 def transistors(kit, cell="ota1"):
     chip = load_kit(kit)
     devices = SIZING[kit]["ota"][cell]["devices"]
-    cascoded = "MCA" in devices
-    nets_of = {"DA": "D1A" if cascoded else "XA", "DB": "D1B" if cascoded else "XB"}
-
-    # Without the cascode-bias diode the tail gate is the IBIAS pin
-    if "MRC" not in devices:
-        nets_of["NB"] = "IBIAS"
     passives = PASSIVES[kit]
     lines = [f".subckt {cell} INP INN OUTP OUTN VCM IBIAS VDD VSS"]
     for name, device in devices.items():
-        nets = [nets_of.get(net, net) for net in TERMINALS[name]]
+        nets = TERMINALS[name]
         for finger in range(1, device["fingers"] + 1):
             lines.append(f"X{name}_{finger} {' '.join(nets)} {chip.devices[device['kind']]} "
                          f"W={device['w_um']:g}{chip.size_unit} L={device['l_um']:g}{chip.size_unit}")
@@ -212,10 +201,10 @@ def sweep():
 
 @pytest.mark.parametrize("kit, drain, saturation", [
     ("sky130", "xa", "@m.xrpa.msky130_fd_pr__nfet_01v8[vdsat]"),
-    ("sg13g2", "d1a", "@n.xrpa.nsg13_lv_nmos[vdss]"),
+    ("sg13g2", "xa", "@n.xrpa.nsg13_lv_nmos[vdss]"),
 ])
 def test_render_writes_each_deck(tmp_path, kit, drain, saturation):
-    gate = "xdut.nb" if "MRC" in SIZING[kit]["ota"]["ota1"]["devices"] else "ibias"
+    gate = "ibias"
     print(f"rendering the {kit} OTA decks and counting their load instances")
     paths = ota.render(kit, SIZING[kit], tmp_path)
     assert sorted(path.name for path in paths) == ["ota1_ac.sp", "ota1_swing.sp", "ota2_ac.sp", "ota2_swing.sp"]
@@ -480,7 +469,7 @@ def cut_row(path):
     (lambda folder: garble(folder / "run.log", "supply_ua = 108.9\n", ""), "printed supply_ua 0 times"),
     (lambda folder: garble(folder / "run.log", "margin_pair_b_mv = 352.0", "margin_pair_b_mv = low"),
      "not a number"),
-    (lambda folder: garble(folder / "run.log", "supply_ua", "Error: RHS \"v(xdut.nb)\" invalid\nsupply_ua"),
+    (lambda folder: garble(folder / "run.log", "supply_ua", "Error: RHS \"v(xdut.xa)\" invalid\nsupply_ua"),
      "holds an ngspice error: Error: RHS"),
 ])
 def test_missing_or_garbled_run_fails(tmp_path, capsys, damage, message):

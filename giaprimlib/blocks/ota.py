@@ -13,8 +13,6 @@ from giaprimlib.primitives import cap_array, diffpair, guardring, mirror, res_ar
 
 PORTS = ("INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "VDD", "VSS")
 
-# Rows from the bottom up; NMOS first, then PMOS in one well
-ROWS = ("bias", "sinks", "pair", "cmfb", "loads", "stage2")
 ROW_GAP = 1000
 WELL_GAP = 2500
 COLUMN_GAP = 2000
@@ -74,10 +72,9 @@ def children(kit, name, ota, unit_length):
         found.append((f"X{row}", f"{name}_{row}", circuit, nets))
     caps = cap_array.schematic(kit, capacitors(ota), nm(ota["miller_side_um"]))
     found.append(("Xcomp", f"{name}_comp", caps, CAP_NETS))
-    res = res_array.schematic(kit, resistors(ota), unit_length)
-    found.append(("Xres", f"{name}_res", res, {**{port: port for port in res["ports"]}, "B": "VSS"}))
-    zero = res_array.schematic(kit, zero_resistors(ota), nm(ota["zero_length_um"]))
-    found.append(("Xzero", f"{name}_zero", zero, {**{port: port for port in zero["ports"]}, "B": "VSS"}))
+    found.append(("Xres", f"{name}_res", res_array.schematic(kit, resistors(ota), unit_length), RES_NETS))
+    found.append(("Xzero", f"{name}_zero", res_array.schematic(kit, zero_resistors(ota), nm(ota["zero_length_um"])),
+                  RES_NETS))
     return found
 
 
@@ -109,11 +106,11 @@ class Layout:
     def add(self, layer, x0, y0, x1, y1):
         self.design.append(rect(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def place(self, child, offset, cell, nets, transform="R0"):
+    def place(self, child, offset, cell, nets):
         """Put a child design at an offset and keep its pins under the block's net names."""
         elements = {key: item for key, item in child.elements.items() if key not in child.pins}
         self.design.append(VirtualInstance(xy=np.array(offset), libname="giaprimlib", cellname=cell,
-                                           native_elements=elements, transform=transform, name=cell))
+                                           native_elements=elements, name=cell))
         for pin in child.pins.values():
             port = pin.netname
             if port not in nets:
@@ -123,7 +120,6 @@ class Layout:
 
     def build(self):
         kit = self.kit
-        placed = []
 
         # Stack the rows, NMOS below PMOS
         y = 0
@@ -142,10 +138,8 @@ class Layout:
                 length = kit.mos_geometry(kind, nm(size["w_um"]), nm(size["l_um"]), fingers)["length"]
                 self.design.append(Text(xy=np.array([offset[0] + length // 2, offset[1] + nm(size["w_um"]) // 2]),
                                         layer=["text", "drawing"], text="matched"))
-            placed.append((row, offset, low, high))
             y += int(high[1] - low[1]) + ROW_GAP
             width = max(width, int(high[0] - low[0]))
-        top_of_rows = y - ROW_GAP
 
         # Trunks in a channel right of the rows
         nets = sorted({net for net in self.pins} | {"ZA", "ZB", "CM", "OUTP", "OUTN"})
@@ -160,8 +154,6 @@ class Layout:
         self.trunks = {net: channel + index * pitch for index, net in enumerate(nets)}
         column = channel + len(nets) * pitch + COLUMN_GAP
 
-        # Arrays in a column right of the channel, the resistors under the capacitors, with room for the
-        # escapes of their pins between them and around them
         # Arrays in a column right of the channel, the nulling resistors under the sense resistors under the
         # capacitors, with room for the escapes of their pins between them and around them
         room = 8 * pitch + COLUMN_GAP
@@ -206,15 +198,10 @@ class Layout:
                     continue
                 if layer == self.rail:
                     # A rail runs on past the trunk, with a pad that holds the cut
-                    _, size, _, below, _ = kit.cut_rules(layer, self.trunk)
-                    short = kit.cut_short(layer, self.trunk)[0]
-                    half = size // 2
-                    self.add(layer, x1 - kit.mfg_grid, y0, x + half + below, y1)
-                    self.add(layer, x - half - below, y - half - short, x + half + below, y + half + short)
-                    via_cut(kit, layer, self.trunk, x, y, self.design_shapes(), pads=False)
+                    self.add(layer, x1 - kit.mfg_grid, y0, x + self.rail_cut(x, y), y1)
                 else:
                     self.add(layer, x1 - kit.mfg_grid, y0, x, y1)
-                    via_stack(kit, layer, self.trunk, x, y, self.design_shapes())
+                    via_stack(kit, layer, self.trunk, x, y, self.design)
                 spans.setdefault(net, []).append(y)
 
         # Escape each line where it lies, and each bar at the leftmost place a pitch clear of every other escape
@@ -250,25 +237,21 @@ class Layout:
                     self.add(layer, x0, min(y0, slot), x1, max(y1, slot))
                     lower, upper = sorted((layer, self.branch), key=self.order)
                     if lower != upper:
-                        via_stack(kit, lower, upper, px, slot, self.design_shapes())
+                        via_stack(kit, lower, upper, px, slot, self.design)
                 else:
                     # A rail of the resistor array escapes in the trunk metal
                     py = (y0 + y1) // 2
                     py -= py % kit.mfg_grid
                     if layer == self.rail:
-                        via_cut(kit, layer, self.trunk, px, py, self.design_shapes(), pads=False)
-                        _, size, _, below, _ = kit.cut_rules(layer, self.trunk)
-                        short = kit.cut_short(layer, self.trunk)[0]
-                        half = size // 2
-                        self.add(layer, px - half - below, py - half - short, px + half + below, py + half + short)
+                        self.rail_cut(px, py)
                     else:
-                        via_stack(kit, layer, self.trunk, px, py, self.design_shapes())
+                        via_stack(kit, layer, self.trunk, px, py, self.design)
                     half = self.trunk_width // 2
                     self.add(self.trunk, px - half, min(py, slot) - half, px + half, max(py, slot) + half)
-                    via_stack(kit, self.trunk, self.branch, px, slot, self.design_shapes())
+                    via_stack(kit, self.trunk, self.branch, px, slot, self.design)
                 x = self.trunks[net]
                 self.add(self.branch, x, slot - self.reach, px, slot + self.reach)
-                via_stack(kit, self.trunk, self.branch, x, slot, self.design_shapes())
+                via_stack(kit, self.trunk, self.branch, x, slot, self.design)
                 spans.setdefault(net, []).append(slot)
 
         least = snap_up(kit.metal_rules(self.trunk)[2] // self.trunk_width + 1, self.step)
@@ -286,8 +269,14 @@ class Layout:
     def order(self, layer):
         return self.kit.metal_stack.index(layer)
 
-    def design_shapes(self):
-        return _Appender(self.design)
+    def rail_cut(self, x, y):
+        """A cut from the rail up to the trunk metal at (x, y), on a rail pad; returns the pad's half width."""
+        _, size, _, below, _ = self.kit.cut_rules(self.rail, self.trunk)
+        short = self.kit.cut_short(self.rail, self.trunk)[0]
+        half = size // 2 + below
+        self.add(self.rail, x - half, y - size // 2 - short, x + half, y + size // 2 + short)
+        via_cut(self.kit, self.rail, self.trunk, x, y, self.design, pads=False)
+        return half
 
     def ring(self):
         low, high = extent(self.design)
@@ -317,19 +306,8 @@ class Layout:
         middle = -self.kit.tap_height("p") // 2
         self.design = moved
         self.add(self.trunk, x - self.trunk_width // 2, middle, x + self.trunk_width // 2, int(vss[0][1]) + self.kit.mfg_grid)
-        via_stack(self.kit, self.kit.body_layer, self.trunk, x, middle, _Appender(moved))
+        via_stack(self.kit, self.kit.body_layer, self.trunk, x, middle, moved)
         return moved
-
-
-class _Appender(list):
-    """A list whose appends go into a laygo2 design, so the via helpers can draw into it."""
-
-    def __init__(self, design):
-        super().__init__()
-        self.design = design
-
-    def append(self, item):
-        self.design.append(item)
 
 
 def generate(kit, name, ota, unit_length):

@@ -11,11 +11,11 @@ import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined, TemplateError
 
 from giaprimlib import DesignError
+from giaprimlib.cells import BLOCKS
 from giaprimlib.kits import load_kit
 from giaprimlib.measure.caparray import read
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
-CELLS = ("ota1", "ota2")
 LOAD_KEYS = ("unit_side_um", "mim_model", "parked_units", "feedback_units", "summing_f", "next_r_units",
              "r_unit_w_um", "r_unit_l_um", "res_model", "next_c_f")
 
@@ -110,14 +110,8 @@ def deck_values(kit, sizing, cell):
     pair_a, saturation_a = replica(kit, devices, "M1A", "xrpa", where)
     pair_b, saturation_b = replica(kit, devices, "M1B", "xrpb", where)
     tail, saturation_tail = replica(kit, devices, "MT", "xrt", where)
-
-    # Probe the input drains below the cascodes and the tail gate below the cascode-bias diode where the
-    # cell has them, else the first-stage outputs and the IBIAS pin
-    drains = ("xdut.d1a", "xdut.d1b") if "MCA" in devices else ("xdut.xa", "xdut.xb")
-    gate = "xdut.nb" if "MRC" in devices else "ibias"
     return {"cell": cell, "ibias": f"{number(entry, 'ibias_a', where, least=1e-12):.6g}",
-            "load": load_values(kit, load, f"{where} load"), "drain_a": drains[0], "drain_b": drains[1],
-            "tail_gate": gate,
+            "load": load_values(kit, load, f"{where} load"),
             "replica": {"pair_a": pair_a, "pair_b": pair_b, "tail": tail, "saturation_a": saturation_a,
                         "saturation_b": saturation_b, "saturation_tail": saturation_tail}}
 
@@ -128,7 +122,7 @@ def render(kit_name, sizing, folder):
     environment = Environment(loader=FileSystemLoader(BENCHES), undefined=StrictUndefined, trim_blocks=True,
                               lstrip_blocks=True, keep_trailing_newline=True)
     texts = {}
-    for cell in CELLS:
+    for cell in BLOCKS:
         values = deck_values(kit, sizing, cell)
         for bench, target in TARGETS.items():
             try:
@@ -324,8 +318,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         load_kit(args.kit)
-        if args.cell not in CELLS:
-            raise DesignError(f"unknown cell {args.cell!r}, expected one of {', '.join(CELLS)}")
+        if args.cell not in BLOCKS:
+            raise DesignError(f"unknown cell {args.cell!r}, expected one of {', '.join(BLOCKS)}")
         folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", "."))
         log = folder / "run.log"
         if not log.is_file():

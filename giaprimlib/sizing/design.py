@@ -108,7 +108,7 @@ def size(kit, description=None, passives=None):
 
     # Both OTAs at their loads
     amplifiers = ota.design(kit, load_table(kit), passives, entries, parts,
-                            {"unit": array.unit, "fixed_units": array.fixed_units})
+                            {"unit": array.unit, "fixed_units": array.fixed_units, "bits": array.bits})
 
     return {
         "kit": kit,

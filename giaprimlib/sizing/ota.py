@@ -133,7 +133,6 @@ def size(kit_name, table, entries, load, step_um=0.01, limit_um=20.0, least_um=0
 # n-tap lies 1.72 um past its diffusion, and LU.3 holds every P-diff within 15 um of an n-tap
 FINGER_LIMIT = {"sky130": 13.0, "sg13g2": 10.0}
 FINGER_LEAST = {"sky130": 0.42, "sg13g2": 0.3}
-PARKED = 31
 
 
 def design(kit_name, table, passives, kit_entries, parts, trim_result, grid_um=0.05):
@@ -148,7 +147,9 @@ def design(kit_name, table, passives, kit_entries, parts, trim_result, grid_um=0
         feedback = trim_result["fixed_units"] * unit
         summing = entries.get("summing_f", 0.0)
         series = feedback * summing / (feedback + summing) if summing else 0.0
-        load = {"c_load_f": PARKED * unit + series + next_c}
+        # Every trim unit is parked on the output at code 0
+        parked = 2 ** trim_result["bits"] - 1
+        load = {"c_load_f": parked * unit + series + next_c}
         sized = size(kit_name, table, entries, load, limit_um=FINGER_LIMIT[kit_name], least_um=FINGER_LEAST[kit_name])
         check_output(entries["unity_hz"], load["c_load_f"], entries["output"]["gm_over_id"], sized["output_a"])
 
@@ -163,7 +164,7 @@ def design(kit_name, table, passives, kit_entries, parts, trim_result, grid_um=0
         sized["sense_units"] = entries["sense_units"]
         sized["load"] = {"mim_model": table["capacitor"]["cell"],
                          "unit_side_um": round(passives.mim_side(unit), 3), "unit_f": unit,
-                         "parked_units": PARKED, "feedback_units": trim_result["fixed_units"], "summing_f": summing,
+                         "parked_units": parked, "feedback_units": trim_result["fixed_units"], "summing_f": summing,
                          "next_r_units": next_units, "r_unit_ohm": parts["r_unit_ohm"],
                          "r_unit_w_um": passives.resistor_width, "r_unit_l_um": parts["r_unit_length_um"],
                          "res_model": table["resistor"]["cell"], "next_c_f": next_c, "c_load_f": load["c_load_f"]}

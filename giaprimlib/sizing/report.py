@@ -13,7 +13,7 @@ from giaprimlib import DesignError
 from giaprimlib.behavioural.loop import simulate
 from giaprimlib.behavioural.study import SETTLE, RECORD, peaks, sqnr, sqnr_over_starts, starting_states
 from giaprimlib.behavioural.trim import code_steps
-from giaprimlib.cells import drawn_density
+from giaprimlib.cells import BLOCKS, drawn_density
 from giaprimlib.kits import load_kit
 from giaprimlib.measure.ota import measured_supply
 from giaprimlib.sizing import description as blocks
@@ -163,7 +163,6 @@ def disagreements(kit, result):
 # Allocations of the architecture's current budget, uA, for the blocks not built yet
 ALLOCATED = {"sky130": {"comparator, latch, drivers, divide-by-two, trim comparator": 7, "bias": 5},
              "sg13g2": {"comparator, latch, drivers, divide-by-two, trim comparator": 6, "bias": 5}}
-OTAS = ("ota1", "ota2")
 V_TO_I_AMPLIFIER = 2e-6
 RESISTOR_PITCH_UM = 1.6
 RESISTOR_HEADS_UM = 3.0
@@ -203,7 +202,7 @@ def budgets(kit, description, result, measured):
 
     # Supply current
     reference = parts["dac1_current_a"]
-    current = {cell.upper(): round(1e6 * max(measured[cell].values()), 2) for cell in OTAS}
+    current = {cell.upper(): round(1e6 * max(measured[cell].values()), 2) for cell in BLOCKS}
     current.update(ALLOCATED[kit])
     current["DAC1, DAC2, V/I loop and replica"] = round(1e6 * (parts["dac1_current_a"] + parts["dac2_current_a"]
                                                                + reference + V_TO_I_AMPLIFIER + reference
@@ -438,7 +437,7 @@ def main(argv=None):
         sections = []
         for kit in KITS:
             run = Path(args.json) / "signoff" / f"dsm_{kit}"
-            measured = {cell: measured_supply(run, cell) for cell in OTAS}
+            measured = {cell: measured_supply(run, cell) for cell in BLOCKS}
             print(f"report: sizing {kit}")
             result = size(kit, description)
             path = Path(args.json) / kit / "sizing.json"
