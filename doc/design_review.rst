@@ -376,3 +376,104 @@ A reviewer given only the specification, the budgets and the change (OTA2 at 7.5
      - The key is now ``design_unity_hz``. No bench reads it.
      - ``build/KIT/sizing.json``.
 
+
+Block floorplanner
+------------------
+
+Cases found while the block floorplanner was built and the OTAs were placed again with it on both kits. The figures are from ``make`` and ``signoff run`` at the commit that placed the OTAs with the floorplanner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The area table assumed OTAs at a fill of about 0.9, while the first OTAs' rings enclosed 2.5 to 3 times their instances, and a utilization that counts the trunk channel as used rises as the channel widens. A floor of 0.6 over the SG13G2 top's content would exceed the 80,000 um2 row.
+     - Major
+     - Utilization is the area of the placed instances over the area inside the ring, every routing space counted as unused, at least 0.6 for a block and 0.7 for the top. The OTAs are placed by the floorplanner at 0.682 and 0.628 (SKY130) and 0.685 and 0.702 (SG13G2), in 0.28 to 0.37 of their first areas.
+     - ``tests/test_floorplan.py`` (a two-rectangle case against a hand calculation, a wider channel lowering the figure), ``tests/test_utilization.py`` (0.59 fails and 0.61 passes, each built OTA's figure read back against the report and within 0.6 of its first area), and the layout check on every built cell. The top's area row is not built yet.
+   * - With one part a position in shelves on one floor and every array pin escaping through a band of slots between shelves, the SKY130 OTAs reached 0.44 and 0.42, and 0.59 and 0.54 even with the slots free.
+     - Major
+     - A shelf holds columns of stacked parts that rest on what lies under them, and a pin of a row or resistor array, which hold no branch metal, branches over the parts between it and the channel instead of through a band.
+     - ``tests/test_floorplan.py`` (unequal heights in both orders, an array taller than the rows) and the OTAs' utilization in the layout check.
+   * - With every row running straight into the channel, the SKY130 ota1 rows alone stacked about 52 um high beside the 43 um input pair.
+     - Major
+     - A row may stand beside another in the block's order and branch over it. The OTA's rows stack from the input pair up.
+     - ``tests/test_floorplan.py::test_rows_keep_their_order`` and ``test_legs_in_the_two_halves_stay_apart``.
+   * - A turned cap array puts the cut pad of its inner join line 0.245 um from the outer one (met3 needs 0.3 um), and a turned resistor array's pins would leave through its own body frame.
+     - Minor
+     - The floorplanner takes turned drawings, but the OTA offers none.
+     - ``tests/test_floorplan.py::test_best_shape_is_the_turned_one``.
+   * - At 0.4 um from the ring the SKY130 content broke psdm.1, because the ring's implant reaches 0.125 um inward.
+     - Minor
+     - The clearance is psdm.1 plus nsd.5a (0.51 um), and pSD.b plus pSD.c1 on SG13G2 (0.34 um).
+     - drc of ``ota1`` and ``ota2`` in both dsm configurations.
+   * - Trunk-metal pads of neighbouring SG13G2 trunks stood 0.2 um apart (M3.b, 0.21 um), and a leg left only its cut's width broke M3.d.
+     - Minor
+     - A trunk that covers its cuts with their enclosure (SG13G2) gets no pad, and a leg is drawn at least the metal's least length.
+     - drc of both OTAs in ``dsm_sg13g2``.
+   * - The placed OTAs carry about a fifth less wiring capacitance but 20 to 31% more parasitic capacitors, because branches cross the rails of other parts, and cost 6 to 22% more a time point.
+     - Major
+     - None yet. The loop issue's cost table must be measured on these cells.
+     - ``scripts/block_cost.py`` (Two-stage OTA, section Area, device count and simulation cost).
+
+A reviewer given only the requirements and the change (shelves of stacked columns on both sides of the channel, rows on the left, branches over rows and resistor arrays, cap arrays opaque with sideways and slotted join lines, global branch heights, shared trunk tracks, the spacing rules, the annealed search, the utilization read-back and the OTA's row order) found the following cases, read from the code and checked with small computations on rectangles and the four OTAs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The test for parts between a pin and the channel looked outward, so a row outward of an opaque part branched straight across it, and the legal mirror case was refused.
+     - Blocker
+     - The test looks toward the channel.
+     - ``tests/test_floorplan.py::test_a_branch_never_crosses_an_opaque_part`` and the planted crossing of ``test_planted_faults_are_found``.
+   * - At the top a block's port must leave along its trunk, and on SKY130 ota1 OUTP, OUTN and IBIAS shared their tracks with other nets above and below them.
+     - Blocker
+     - Every port's trunk runs to the nearer edge of the ring and is the port's pin, VSS to the bottom.
+     - ``tests/test_floorplan.py::test_ports_run_to_the_ring`` and ``tests/test_block.py``.
+   * - Legs of the two halves of a part were placed apart only within each half, so two gate rails either side of the middle took the same x and their met2 legs overlapped by 20 nm.
+     - Major
+     - A leg keeps clear of the legs of the other half wherever the two pins stand closer than a leg pitch and a least length.
+     - ``tests/test_floorplan.py::test_legs_in_the_two_halves_stay_apart``.
+   * - The skyline tested the n-well spacing against the bottom part of a stack only, so a PMOS row higher in the stack came 0.6 um from another's well, and SG13G2 wells on different nets need 1.8 um (NW.b1).
+     - Major
+     - Every part of a stack keeps its own spacing from every part placed before, and a part names its well's net, two wells on different nets keeping NW.b1.
+     - ``tests/test_floorplan.py::test_wells_keep_their_spacing_over_the_skyline`` (one net and two).
+   * - Branches of other parts crossed the rows, and the two halves' nets crossed different rows, which for a comparator is offset.
+     - Major
+     - No branch of another part crosses a matched row (the OTA's input pair). The halves' balance was measured: XA over XB 1.07 to 1.21 and OUTP over OUTN 1.08 to 1.26, against 1.13 to 1.30 and 1.20 to 1.53 at a613fd2. Mirrored routing of the halves is not built.
+     - ``tests/test_block.py`` (the pair runs straight in and is matched) and ``violations``. The balance is from ``signoff extract`` and is no test.
+   * - SKY130 ota1 stood at 0.605, 27 um2 over the floor, less than one branch slot across its ring.
+     - Major
+     - The search runs eight times 3,000 steps, which gives 0.682 and 0.628 on SKY130. The SKY130 ota2 keeps 57 um2 over the floor. No guard band over 0.6 is set.
+     - The layout check on every built cell.
+   * - A comparator of nine small rows on one side of one channel reached 0.30 in a rectangle model, because rows do not go right of the channel.
+     - Major
+     - None yet. The comparator's issue must show its utilization on its rows' outlines before it is drawn, or place rows on both sides.
+     - Not built yet.
+   * - The tests placed no opaque part, well, bar, sideways pin or slot, so the faults above passed them.
+     - Major
+     - ``violations`` checks a plan from its placements, links and trunks alone, and ``plan`` refuses a plan that breaks a rule.
+     - ``tests/test_floorplan.py::test_planted_faults_are_found`` (nine planted faults) and ``test_random_parts_give_legal_plans`` (forty seeded sets).
+   * - An outline drawn larger than its instance would raise the utilization, only the OTAs have a floor, and no test held each OTA's area.
+     - Minor
+     - The layout check fails an outline that is not the extent of the shapes inside it. Each block family gets its floor as it lands.
+     - ``tests/test_utilization.py`` (an outline larger than its instance, and each OTA within 0.6 of its first area).
+   * - The Miller array's other shape adds eight dummy units, and nothing held the choice to the drawn one.
+     - Minor
+     - The OTA offers the primitive's own shape only.
+     - The OTA schematics, unchanged in devices.
+   * - A part whose pins fit no shape gave a bare "no arrangement", and a sideways pin behind another pin was taken on trust.
+     - Minor
+     - The floorplanner names a part that has no shape with room for its escapes, and refuses a sideways pin with another pin between it and its edge.
+     - ``tests/test_floorplan.py::test_escapes_that_fit_no_shape_fail_plainly`` and ``test_a_sideways_pin_behind_another_fails_plainly``.
+   * - The 0.6 um between parts was typed, not tied to a rule.
+     - Minor
+     - It is stated against urpm.2 (0.84 um) between two SKY130 resistor arrays, whose markers lie about 0.22 um inside their outlines.
+     - drc of both OTAs. No run places two instances at exactly the gap.

@@ -107,12 +107,27 @@ A finger is at most 13 um wide on SKY130, because LU.3 holds every P-diffusion w
 Layout
 ------
 
-The rows are stacked NMOS below PMOS: bias (MR, MT, MTC), output sinks, the input pair with a dummy at each end, the CMFB pair, the loads with the CMFB diode, and the output pair. Only the input pair is matched with dummies, and it carries the text "matched" for the layout check. The nulling resistors, the sense resistors and the Miller capacitors are placed in a column right of a channel of vertical trunks, one trunk a net. Row pins run along their own layer to the trunk, and each array pin escapes past its array to a slot of its own and reaches its trunk one metal up. One substrate guard ring encloses the OTA and is tied to the VSS trunk.
+The OTA is placed by the block floorplanner (Block floorplanner). Its rows stack left of the trunk channel in this order, NMOS below PMOS: the input pair with a dummy at each end, the output sinks, the bias row (MR, MT, MTC), the CMFB pair, the output pair, and the loads with the CMFB diode. Only the input pair is matched with dummies. It carries the text "matched" for the layout check, and no other part's branch crosses it. The nulling resistors, the sense resistors and the Miller capacitors go where the floorplanner finds the smallest ring, beside the rows or right of the channel. The Miller array is offered in its own shape only, because its other common-centroid shape (one column of eight units on OTA1) adds eight dummy units. One substrate guard ring encloses the OTA and is tied to the VSS trunk, and every port is a trunk that runs to the ring's top or bottom edge.
+
+In all four OTAs the floorplanner puts every part left of the channel, so the channel runs along the ring's right side, and the output pair is the only row that may stand beside another:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rows running straight into the channel
+     - Rows beside another row, branching over it
+   * - SKY130 ota1, SG13G2 ota1
+     - pair, sinks, bias, CMFB, loads
+     - output pair
+   * - SKY130 ota2, SG13G2 ota2
+     - all six
+     - none
 
 Results
 -------
 
-Every figure below comes from the extracted cells in ``signoff run`` and ``signoff sim`` on both dsm configurations, at the commit that added the OTAs. The gain, unity-gain frequency and phase margin are read from the open-loop differential response of ``ota_ac``, which holds the outputs at VCM by a servo that is open at signal frequencies and loads each output as in its integrator. The CMFB margin is read from the common-mode loop broken at NC. The noise is the input-referred density averaged over 1.25 to 20 kHz. The swing gain is the differential gain of ``ota_swing`` with each output 0.15 V from its rail at the corner's supply. Values are tt / ss_hot_rcmin / ff_cold_rcmax.
+Every figure below comes from the extracted cells in ``signoff run`` on both dsm configurations, at the commit that placed the OTAs with the block floorplanner. The gain, unity-gain frequency and phase margin are read from the open-loop differential response of ``ota_ac``, which holds the outputs at VCM by a servo that is open at signal frequencies and loads each output as in its integrator. The CMFB margin is read from the common-mode loop broken at NC. The noise is the input-referred density averaged over 1.25 to 20 kHz. The swing gain is the differential gain of ``ota_swing`` with each output 0.15 V from its rail at the corner's supply. Values are tt / ss_hot_rcmin / ff_cold_rcmax.
 
 .. list-table::
    :header-rows: 1
@@ -127,16 +142,16 @@ Every figure below comes from the extracted cells in ``signoff run`` and ``signo
      - 72.1 / 69.1 / 74.1
    * - unity-gain frequency (MHz)
      - 2.5 / 7.5
-     - 3.57 / 3.32 / 4.18
-     - 10.6 / 9.50 / 13.0
+     - 3.54 / 3.30 / 4.11
+     - 10.5 / 9.47 / 12.8
    * - phase margin (deg)
      - 60
-     - 65.2 / 61.7 / 67.9
-     - 65.5 / 64.2 / 63.3
+     - 66.2 / 62.5 / 69.4
+     - 67.4 / 65.4 / 66.8
    * - CMFB phase margin (deg)
      - 45
-     - 60.4 / 57.2 / 63.3
-     - 57.5 / 53.4 / 60.8
+     - 61.7 / 58.3 / 64.8
+     - 57.4 / 53.0 / 60.9
    * - noise (nV/rtHz)
      - 130 / 200
      - 112.8 / 128.4 / 97.1
@@ -171,16 +186,16 @@ Every figure below comes from the extracted cells in ``signoff run`` and ``signo
      - 60.1 / 55.8 / 64.4, missed at ss
    * - unity-gain frequency (MHz)
      - 2.5 / 7.5
-     - 3.27 / 2.74 / 4.99
-     - 8.99 / 7.61 / 13.0
+     - 3.25 / 2.75 / 4.94
+     - 9.09 / 7.71 / 13.2
    * - phase margin (deg)
      - 60
-     - 67.0 / 60.9 / 66.9
-     - 64.3 / 60.8 / 63.2
+     - 68.8 / 62.1 / 72.0
+     - 67.4 / 63.2 / 68.3
    * - CMFB phase margin (deg)
      - 45
-     - 71.2 / 68.5 / 74.3
-     - 52.6 / 52.4 / 50.6
+     - 73.2 / 70.2 / 76.9
+     - 58.1 / 57.2 / 57.3
    * - noise (nV/rtHz)
      - 90 / 150
      - 97.8 / 119.0 / 74.5, missed
@@ -202,48 +217,89 @@ Every figure below comes from the extracted cells in ``signoff run`` and ``signo
      - 28.0 / 29.5 / 26.0
      - 45.9 / 48.6 / 42.1
 
-On SG13G2 two stages of low-voltage devices at 1.08 V do not reach the DC gain. Shorter and wider input devices were tried and gave 51.6 to 54.4 dB at ss. Cascodes on the first stage, at schematic level with an ideal gate voltage, gave 73 to 76 dB at 0.75 V, but 0.65 V and 0.85 V fail, and no bias that holds this window over the corners was built. The OTA1 noise was tried at L 2 um (117.1 nV/rtHz), at 8 um a finger (109.3, with the phase margin down to 58.4 degrees) and with the loads at gm/Id 5 (117.4). Each miss is listed in ``signoff/pending`` with its best figure.
+On SG13G2 two stages of low-voltage devices at 1.08 V do not reach the DC gain. Shorter and wider input devices were tried and gave 51.6 to 54.4 dB at ss. Cascodes on the first stage, at schematic level with an ideal gate voltage, gave 73 to 76 dB at 0.75 V, but 0.65 V and 0.85 V fail, and no bias that holds this window over the corners was built. The OTA1 noise was tried at L 2 um (117.1 nV/rtHz), at 8 um a finger (109.3, with the phase margin down to 58.4 degrees) and with the loads at gm/Id 5 (117.4). Each miss is listed in ``signoff/pending`` with its best figure. Placed again by the floorplanner, every OTA met and missed the same rows as before. Its DC gain, noise, swing gain, saturation margins and current are unchanged to the figures shown, its unity-gain frequency moved by under 2%, and its phase margin rose by 0.8 to 5.1 degrees, because its wiring carries about a fifth less capacitance. The common-mode margin of the SG13G2 ota2 rose by 4.8 to 6.7 degrees, and that of the SKY130 ota2 moved by under 0.5 degrees.
 
 Area, device count and simulation cost
 --------------------------------------
 
-The areas are signoff's figures. Every finger and dummy of the extracted OTA is a device that every modulator run pays for, and the architecture budgets 30 MOS devices for each OTA. The cost is measured by ``scripts/block_cost.py KIT CELL``, which runs the extracted OTA as an integrator with the kit's R1, driven by an NRZ square wave at half the clock, for 256 periods at tt. The four runs below were made one at a time. Made four at once, they read 18 to 32% higher.
+The areas are signoff's figures, the outer edge of the guard ring, and the utilization is the layout report's (the area of the placed instances over the area inside the ring). The first four columns compare the layout placed by the block floorplanner with the first layout (a613fd2), whose area is the issue's reference: each OTA must stay within 0.6 of it. Every finger and dummy of the extracted OTA is a device that every modulator run pays for, and the architecture budgets 30 MOS devices for each OTA. The placement changes no device.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Area (um2)
+     - Area at a613fd2 (um2)
+     - Area now (um2)
+     - Ratio
+     - Utilization
      - MOS devices
      - All devices
-     - Points a period
-     - Cost a point (ms)
+     - Wiring (fF), a613fd2 / now
    * - SKY130 ota1
      - 11,331
+     - 3,298
+     - 0.29
+     - 0.682
      - 28
      - 72
-     - 16.9
-     - 0.563
+     - 389 / 318
    * - SKY130 ota2
      - 7,611
+     - 2,123
+     - 0.28
+     - 0.628
      - 30
      - 58
-     - 16.9
-     - 0.358
+     - 262 / 214
    * - SG13G2 ota1
      - 13,273
+     - 4,948
+     - 0.37
+     - 0.685
      - 30
      - 74
-     - 16.9
-     - 0.457
+     - 475 / 379
    * - SG13G2 ota2
      - 10,539
+     - 3,605
+     - 0.34
+     - 0.702
      - 32
      - 72
-     - 16.9
-     - 0.512
+     - 440 / 345
 
-The SG13G2 ota2 is two devices over its budget, because its output sinks need two fingers under the 10 um limit.
+The cost is measured by ``scripts/block_cost.py KIT CELL``, which runs the extracted OTA as an integrator with the kit's R1, driven by an NRZ square wave at half the clock, for 256 periods at tt (16.9 points a period). A figure a point holds only for the machine that made it: at the OTAs' first commit these cells read 0.563, 0.358, 0.457 and 0.512 ms a point on another machine. The table gives the median of three runs of each layout on one machine, made one at a time and alternating between a worktree of a613fd2 and the commit that placed the OTAs with the floorplanner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Parasitic capacitors, a613fd2 / now
+     - Cost a point at a613fd2 (ms)
+     - Cost a point now (ms)
+     - Change
+   * - SKY130 ota1
+     - 152 / 199
+     - 0.807
+     - 0.855
+     - +6%
+   * - SKY130 ota2
+     - 107 / 137
+     - 0.499
+     - 0.544
+     - +9%
+   * - SG13G2 ota1
+     - 305 / 371
+     - 0.507
+     - 0.617
+     - +22%
+   * - SG13G2 ota2
+     - 303 / 365
+     - 0.577
+     - 0.674
+     - +17%
+
+The placed OTAs carry about a fifth less wiring capacitance but 20 to 31% more parasitic capacitors, because branches now pass over parts and couple to the rails under them, and each capacitor is one more element at every time point. The cost of the extracted modulator rises with them, and the loop issue's cost table must be measured on these cells. The SG13G2 ota2 is two devices over its budget, because its output sinks need two fingers under the 10 um limit.
 
 Two-pole fit and the loop
 -------------------------

@@ -36,6 +36,10 @@ class Kit:
     well_layer = None
     well_margin = None
     rail_pitch = None
+    block_gap = None
+    block_well_gap = None
+    block_well_split = None
+    block_clearance = None
     cut = None
     contact = None
     tap_margin = None

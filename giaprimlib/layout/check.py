@@ -15,6 +15,8 @@ NEEDS_ROW = ("diffpair", "mirror", "switchquad")
 NEEDS_RING = ("guardring", "caparray", "resarray", "switchquad", "ota")
 NEEDS_UNITS = ("caparray",)
 MATCHED = "matched"
+# Blocks placed by the floorplanner and the least share of their ring that their instances must cover
+LEAST_UTILIZATION = {"ota": 0.6}
 
 
 class LayoutFault(Exception):
@@ -25,6 +27,10 @@ def needs(cell):
     row = cell.startswith(NEEDS_ROW)
     ring = cell.startswith(NEEDS_RING) or cell.endswith("_ring")
     return row, ring, cell.startswith(NEEDS_UNITS)
+
+
+def least_utilization(cell):
+    return next((floor for family, floor in LEAST_UTILIZATION.items() if cell.startswith(family)), None)
 
 
 def inside(polygon):
@@ -111,6 +117,41 @@ class Cell:
                 if self.net(self.regions[metal], inside(loops[0])) != tap_net:
                     raise LayoutFault(f"{self.name}: guard ring open, its {metal} is not on the tap's net")
         return len(closed)
+
+    def utilization(self):
+        """Area of the instance outlines over the area inside the ring that holds them, in um2.
+
+        Each outline must be the extent of the shapes that lie wholly inside it, so that an outline drawn
+        larger than its instance cannot raise the figure.
+        """
+        index = self.layout.find_layer(*self.kit.layer("boundary"))
+        outlines = kdb.Region() if index is None else kdb.Region(self.cell.begin_shapes_rec(index))
+        if outlines.is_empty():
+            raise LayoutFault(f"{self.name}: no instance outlines on the boundary layer")
+        drawn = kdb.Region()
+        drawn.merged_semantics = False
+        skipped = {index, self.layout.find_layer(*self.kit.layer("text"))}
+        for layer in self.layout.layer_indexes():
+            if layer not in skipped:
+                drawn.insert(self.cell.begin_shapes_rec(layer))
+        for outline in outlines.each():
+            content = drawn.inside(kdb.Region(outline)).bbox()
+            if content != outline.bbox():
+                box = outline.bbox()
+                raise LayoutFault(f"{self.name}: the outline at ({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) "
+                                  "is not the extent of the instance inside it")
+        around = outlines.bbox()
+        holes = []
+        for polygon in self.taps.merged().each():
+            for number in range(polygon.holes()):
+                hole = kdb.Polygon(list(polygon.each_point_hole(number)))
+                if hole.bbox().contains(around.p1) and hole.bbox().contains(around.p2):
+                    holes.append(hole)
+        if not holes:
+            raise LayoutFault(f"{self.name}: no closed ring holds the instance outlines")
+        inside = max(holes, key=lambda hole: hole.area())
+        used = (outlines & kdb.Region(inside)).area()
+        return used / 1e6, inside.area() / 1e6
 
     def marks(self):
         """Points of the texts that mark matched rows."""
@@ -222,7 +263,15 @@ def check_file(kit, path):
             rings = found.rings() if ring_needed else 0
             units = found.units() if units_needed else 0
             text = f"{cell.name}: ok, {rows} rows with dummies, {rings} closed rings"
-            lines.append(text + (f", {units} dummies around the array" if units_needed else ""))
+            text += f", {units} dummies around the array" if units_needed else ""
+            floor = least_utilization(cell.name)
+            if floor is not None:
+                used, inside = found.utilization()
+                if used / inside < floor:
+                    raise LayoutFault(f"{cell.name}: utilization {used / inside:.3f} is under {floor}, "
+                                      f"{used:.1f} of {inside:.1f} um2 inside the ring")
+                text += f", utilization {used / inside:.3f}"
+            lines.append(text)
         except LayoutFault as fault:
             lines.append(str(fault))
             passed = False

@@ -5,8 +5,8 @@ import math
 from giaprimlib.kits.base import rect, snap_up
 
 
-def via_cut(kit, first, second, x, y, shapes, pads=True):
-    """A cut between two metals centred at (x, y), with square pads on both."""
+def via_cut(kit, first, second, x, y, shapes, pads=True, bare=None):
+    """A cut between two metals centred at (x, y), with square pads on both but the bare one."""
     stack = kit.metal_stack
     lower, upper = sorted((first, second), key=stack.index)
     cut, size, _, below, above = kit.cut_rules(lower, upper)
@@ -14,6 +14,8 @@ def via_cut(kit, first, second, x, y, shapes, pads=True):
     shapes.append(rect(cut, x - half, y - half, x + half, y + half))
     if pads:
         for layer, enclosure in ((lower, below), (upper, above)):
+            if layer == bare:
+                continue
             width, _, area = kit.metal_rules(layer)
             reach = max(half + enclosure, width // 2, snap_up(math.ceil(math.sqrt(area) / 2), kit.mfg_grid))
             shapes.append(rect(layer, x - reach, y - reach, x + reach, y + reach))
@@ -32,9 +34,21 @@ def stack_reach(kit, top, bottom):
     return reach
 
 
-def via_stack(kit, top, bottom, x, y, shapes):
-    """Cuts with their pads from one metal down to another at (x, y)."""
+def pad(kit, layer):
+    """Half the widest square pad that any cut puts on a metal."""
+    stack = kit.metal_stack
+    width, _, area = kit.metal_rules(layer)
+    reach = max(width // 2, snap_up(math.ceil(math.sqrt(area) / 2), kit.mfg_grid))
+    for lower, upper in zip(stack, stack[1:]):
+        if layer in (lower, upper):
+            _, size, _, below, above = kit.cut_rules(lower, upper)
+            reach = max(reach, size // 2 + (below if layer == lower else above))
+    return reach
+
+
+def via_stack(kit, top, bottom, x, y, shapes, bare=None):
+    """Cuts with their pads from one metal down to another at (x, y); the bare metal gets no pad."""
     stack = kit.metal_stack
     low, high = sorted((stack.index(top), stack.index(bottom)))
     for index in range(low, high):
-        via_cut(kit, stack[index], stack[index + 1], x, y, shapes)
+        via_cut(kit, stack[index], stack[index + 1], x, y, shapes, bare=bare)

@@ -91,6 +91,12 @@ class Sg13g2(Kit):
         self.well_margin = rule("NW.c")
         self.widths = {"Metal1": rule("M1.a"), "Metal2": rule("Mn.a"), "Metal3": rule("Mn.a"), "Metal4": rule("Mn.a")}
         self.rail_pitch = snap_up(rule("Mn.a") + rule("Mn.b"), 10)
+        # Between the instances of a block, and between two n-wells on one net (NW.b) or on two (NW.b1)
+        self.block_gap = 600
+        self.block_well_gap = max(self.block_gap, snap_up(rule("NW.b"), 10))
+        self.block_well_split = snap_up(rule("NW.b1"), 10)
+        # The ring's implant reaches inward, so content keeps pSD.b from it
+        self.block_clearance = snap_up(rule("pSD.b") + rule("pSD.c1"), 10)
 
     # MOS row geometry
 

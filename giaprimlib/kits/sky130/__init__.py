@@ -84,6 +84,13 @@ class Sky130(Kit):
         self.cut = self.mcon
         self.contact = self.licon
         self.tap_margin = rule("licon.7")
+        # Between the instances of a block: two resistor arrays side by side keep urpm.2, their markers lying
+        # about 0.22 um inside their outlines; two n-wells keep nwell.2a whatever their nets
+        self.block_gap = 600
+        self.block_well_gap = snap_up(rule("nwell.2a"), 10)
+        self.block_well_split = self.block_well_gap
+        # The ring's implant reaches inward, so content keeps psdm.1 from it
+        self.block_clearance = snap_up(rule("psdm.1") + rule("nsd.5a"), 10)
 
     # MOS row geometry
 

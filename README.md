@@ -113,7 +113,14 @@ OTA1 and OTA2 are fully differential two-stage Miller OTAs with a nulling resist
 | `otaN_ac` | DC gain, unity-gain frequency and phase margin with the integrator's load and 31 parked trim units, the common-mode loop's phase margin, input-referred noise over 1.25 to 20 kHz, the input pair's and tail's saturation margins at VCM, and the supply current |
 | `otaN_swing` | differential gain with each output 0.15 V from its rail |
 
-On SKY130 every OTA row is met at the three corners. On SG13G2 the DC gain of both OTAs and the noise and swing gain of OTA1 are listed misses. The design, the measured figures, the device counts, the cost per time point and the two-pole fits fed back into the loop model are in the document Two-stage OTA, and the runs at the crossings in Runs at the crossings, section OTA (both under `doc/`).
+On SKY130 every OTA row is met at the three corners. On SG13G2 the DC gain of both OTAs and the noise and swing gain of OTA1 are listed misses.
+
+Each OTA is placed by the block floorplanner, which every block shares. The areas below are signoff's figures (`ota1.area_um2` and `ota2.area_um2`, the outer edge of the guard ring) and the utilization is that of `build/KIT/report/layout.md`, both from `signoff run` and `make` at the commit that placed the OTAs with the floorplanner:
+
+| cell | SKY130 area (um2) | SKY130 utilization | SG13G2 area (um2) | SG13G2 utilization |
+|---|---|---|---|---|
+| `ota1` | 3,298 (11,331 before) | 0.682 | 4,948 (13,273 before) | 0.685 |
+| `ota2` | 2,123 (7,611 before) | 0.628 | 3,605 (10,539 before) | 0.702 | The design, the measured figures, the device counts, the cost per time point and the two-pole fits fed back into the loop model are in the document Two-stage OTA, and the runs at the crossings in Runs at the crossings, section OTA (both under `doc/`).
 
 | command | what it does |
 |---|---|
@@ -121,13 +128,19 @@ On SKY130 every OTA row is met at the three corners. On SG13G2 the DC gain of bo
 | `python scripts/ota_fit.py` | fits a two-pole model to each extracted OTA at each corner from the last `signoff run`, and runs the loop model with the fits (about 75 s) |
 | `python scripts/ota_bandwidth.py` | the OTA2 bandwidth study on the loop model with two-pole OTAs |
 
+## Block floorplanner
+
+A block is placed by `giaprimlib/blocks/floorplan.py` and drawn from its plan by `giaprimlib/blocks/block.py`. The block's instances stand on both sides of one vertical channel of trunks, MOS rows left of it in the block's order, and one substrate guard ring encloses everything. A row nearest the channel runs its rails straight to their trunks, and every other pin turns onto a branch one metal above the trunks that passes over rows and resistor arrays, never over a cap array or a matched row. The floorplanner searches from fixed seeds for a fixed number of steps and keeps the arrangement with the smallest ring. Its arrangement, routing, rules and limits are in the document Block floorplanner, under `doc/`.
+
+The utilization of a block is the area of its placed instances over the area inside its ring, with every trunk, branch and gap counted as unused. Each instance's outline is drawn on the kit's boundary layer, so that the layout check reads the figure back from the GDS, and it must be at least 0.6 for a block.
+
 ## Layout check
 
 Extraction cannot see a guard ring with a gap or a row without its dummies, so `make check` runs a check of the project's own on every built cell of both kits (`make layout-check`):
 
     python -m giaprimlib.layout.check KIT GDS...
 
-It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*`, `switchquad_*` or `ota*` a ring. In a block, only the rows marked by the text "matched" on the kit's text layer need their dummies, and a mark that lies on no row is a fault. In a cap array every unit must face a MIM of the dummy edge on each of its four sides, along its whole edge, and every MIM of another size than the unit must have both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
+It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*`, `switchquad_*` or `ota*` a ring. In a block, only the rows marked by the text "matched" on the kit's text layer need their dummies, and a mark that lies on no row is a fault. A block (today a cell named `ota*`) must reach a utilization of 0.6, read from its instance outlines and its ring, and each outline must be exactly the extent of the shapes that lie inside it. In a cap array every unit must face a MIM of the dummy edge on each of its four sides, along its whole edge, and every MIM of another size than the unit must have both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
 
 ## LVS
 
@@ -155,7 +168,7 @@ The kit tables and `doc/sizing.rst` are generated and committed with their gener
 |---|---|
 | `README.md`, `Makefile` | this guide, the build of both kits and the check |
 | `giaprimlib/kits/sky130/`, `giaprimlib/kits/sg13g2/` | layer maps, grids, device templates and SPICE device names of each kit |
-| `giaprimlib/primitives/`, `giaprimlib/blocks/` | the layout generators |
+| `giaprimlib/primitives/`, `giaprimlib/blocks/` | the layout generators, and the block floorplanner that every block shares |
 | `giaprimlib/layout/` | the GDS exporter, the klayout.db fallback grid and the layout check |
 | `giaprimlib/netlist/templates/` | Jinja2 schematics |
 | `giaprimlib/sizing/`, `giaprimlib/behavioural/`, `giaprimlib/jitter/` | hand sizing, the behavioural loop model and the jittered-clock PWL writers |
