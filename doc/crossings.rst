@@ -94,7 +94,7 @@ The resistor ratio read 1 at every crossing on both kits. The quad is complement
 OTA
 ---
 
-``signoff sim signoff/dsm_sky130.toml ota1_ac --at vdd=1.62,1.98 --at temp=-40,85``, the same for ``ota2_ac``, and both on ``dsm_sg13g2.toml`` with ``--at vdd=1.08,1.32``, run at the commit that added the OTAs. The same runs were repeated on a configuration copied into ``build/xc/`` whose two extremes swap their RC corners, so that ss runs with the highest RC and ff with the lowest. Each table gives the range over the twelve crossings of a set and, for a missed row, where the worst one lies.
+``signoff sim signoff/dsm_sky130.toml ota1_ac --at vdd=1.62,1.98 --at temp=-40,85``, the same for ``ota2_ac``, and both on ``dsm_sg13g2.toml`` with ``--at vdd=1.08,1.32``, each with ``--out`` into a folder of ``build/xc/``, run on the OTAs placed by the block floorplanner. The same runs were repeated on a configuration copied into ``build/xc/`` whose two extremes swap their RC corners, so that ss runs with the highest RC and ff with the lowest. Each table gives the range over the twelve crossings of a set and, for a missed row, where the worst one lies.
 
 The three corners with both supply limits and both temperature ends:
 
@@ -108,23 +108,23 @@ The three corners with both supply limits and both temperature ends:
      - supply current (uA)
    * - SKY130 ota1
      - 74.9 to 80.1, met
-     - 2.64 to 5.03, met
-     - 61.7 to 67.9, met
+     - 2.62 to 4.95, met
+     - 62.5 to 69.4, met
      - 18.4 to 26.5, met
    * - SKY130 ota2
      - 69.1 to 74.1, met
-     - 7.87 to 14.65, met
-     - 63.3 to 66.9, met
+     - 7.81 to 14.45, met
+     - 65.1 to 68.4, met
      - 23.6 to 34.4, met
    * - SG13G2 ota1
      - 53.7 to 63.4, missed everywhere
-     - 2.42 to 4.99, missed at ff, 85 C, 1.08 V
-     - 60.9 to 69.8, met
+     - 2.42 to 4.94, missed at ff, 85 C, 1.08 V
+     - 62.1 to 73.3, met
      - 23.0 to 36.9, missed at ss, -40 C, 1.32 V
    * - SG13G2 ota2
      - 55.8 to 64.4, missed at 85 C
-     - 6.85 to 12.96, missed at ff, 85 C, 1.08 V
-     - 60.8 to 65.7, met
+     - 6.93 to 13.23, missed at ff, 85 C, 1.08 V
+     - 63.2 to 69.9, met
      - 37.4 to 60.4, missed at ss, -40 C, 1.32 V
 
 ss with the highest RC and ff with the lowest, at both supply limits and both temperature ends:
@@ -139,28 +139,30 @@ ss with the highest RC and ff with the lowest, at both supply limits and both te
      - supply current (uA)
    * - SKY130 ota1
      - 74.7 to 80.9, met
-     - 2.73 to 4.80, met
-     - 56.0 to 74.1, missed at ff, 85 C, 1.62 V
+     - 2.70 to 4.76, met
+     - 56.9 to 75.6, missed at ff, 85 C, 1.62 V
      - 18.4 to 26.4, met
    * - SKY130 ota2
      - 68.4 to 75.1, met
-     - 8.11 to 14.12, met
-     - 57.1 to 73.4, missed at ff, -40 C, 1.98 V
+     - 7.99 to 13.95, met
+     - 59.3 to 74.9, missed at ff, -40 C, 1.98 V
      - 23.6 to 34.4, met
    * - SG13G2 ota1
      - 53.9 to 62.7, missed everywhere
-     - 2.48 to 5.66, missed at ss, 85 C, 1.08 V
-     - 56.5 to 71.5, missed at ff, 85 C, 1.32 V
+     - 2.47 to 5.57, missed at ss, 85 C, 1.08 V
+     - 57.6 to 77.2, missed at ff, 85 C, 1.08 V
      - 23.0 to 36.8, missed at ss, -40 C, 1.32 V
    * - SG13G2 ota2
      - 56.2 to 63.7, missed at 85 C
-     - 6.80 to 13.65, missed at ss, 85 C, 1.08 V
-     - 56.4 to 71.2, missed at ff, 85 C, 1.08 V
+     - 6.84 to 13.73, missed at ss, 85 C, 1.08 V
+     - 59.0 to 76.5, missed at ff, 85 C, 1.08 V
      - 37.5 to 60.4, missed at ss, -40 C, 1.32 V
+
+The first OTA layouts (a613fd2) gave the same rows met and missed at every crossing. The placed OTAs carry less wiring capacitance, so every phase margin at ff with the lowest RC rose, by 0.9 to 2.6 degrees, though none reaches 60.
 
 The common-mode phase margin, the noise and the saturation margins held their rows at every crossing, except the SG13G2 ota1 noise, which is listed at the corners too.
 
-The first crossings found the unity-gain frequency short at ff with 85 C on both SKY130 OTAs (2.29 and 6.79 MHz), because the input pair sits in weak inversion, where gm1 falls with temperature, while the configured ff corner is cold. The OTAs were mended by a larger design frequency of gm1 over Cc, with a larger nulling resistor on OTA1 and a larger output stage and a lower sense resistance on OTA2 to keep the phase and common-mode margins. The tables above are of the mended OTAs. The phase margin at ff with the lowest RC then falls under 60 degrees, because Cc is smallest there while gm1 is largest. A larger nulling resistor lifted SKY130 ota1 to 59.5 degrees there but took ota2 to 47.8 degrees, so it was not kept.
+The first crossings found the unity-gain frequency short at ff with 85 C on both SKY130 OTAs (2.29 and 6.79 MHz), because the input pair sits in weak inversion, where gm1 falls with temperature, while the configured ff corner is cold. The OTAs were mended by a larger design frequency of gm1 over Cc, with a larger nulling resistor on OTA1 and a larger output stage and a lower sense resistance on OTA2 to keep the phase and common-mode margins. The tables above are of the mended OTAs. The phase margin at ff with the lowest RC then falls under 60 degrees, because Cc is smallest there while gm1 is largest. On the first layouts a larger nulling resistor lifted SKY130 ota1 to 59.5 degrees there but took ota2 to 47.8 degrees, so it was not kept.
 
 On SG13G2 the supply current rises to 1.6 times its design at ss and -40 C, because the bias row's fingers are 0.35 um wide and the output sinks 6 um, so the narrow-width shift of the threshold sets the mirror ratio high. Wider bias fingers were tried and raised the current further, since the sizing then draws more sink fingers. Every case here is listed in ``signoff/pending`` under ``crossings:sky130`` and ``crossings:sg13g2``.
 
