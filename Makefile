@@ -27,12 +27,12 @@ check: all
 
 # Guard rings closed and dummies present in every built cell
 layout-check: all
-	$(PY) -m giaprimlib.layout.check sky130 build/sky130/gds/*.gds
-	$(PY) -m giaprimlib.layout.check sg13g2 build/sg13g2/gds/*.gds
+	$(PY) -m giaprimlib.verify.check sky130 build/sky130/gds/*.gds
+	$(PY) -m giaprimlib.verify.check sg13g2 build/sg13g2/gds/*.gds
 
 # The kit's KLayout LVS deck on every signed-off SG13G2 cell, beside signoff's netgen
 klayout-lvs: all
-	$(PY) -m giaprimlib.layout.klayout_lvs sg13g2 build/sg13g2
+	$(PY) -m giaprimlib.verify.klayout_lvs sg13g2 build/sg13g2
 
 # Regenerate the committed kit tables and the sizing report
 kitdata: $(VENV)/.done

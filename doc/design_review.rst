@@ -184,7 +184,7 @@ Cases found while the primitives were signed off on both kits.
      - ``tests/test_primitives.py::test_guard_ring_is_one_closed_ring``, the layout check on every built cell (``make layout-check``) and the signoff runs of both primitives configurations.
    * - A guard ring with a gap, or a matched row without its end dummies, passes DRC and LVS, because extraction sees neither.
      - Major
-     - The layout check (``python -m giaprimlib.layout.check``) reads the GDS alone. It fails with "guard ring open" unless the tap and every ring metal (li1 and met1 on SKY130, Metal1 on SG13G2) close, the tap holds contacts and each metal is on the tap's net, with "dummy missing" unless the outermost gate at each end of every row is on a tap's net with one net on both sides, and with "dummy ring broken" unless the cap array's dummy units are whole and tied off.
+     - The layout check (``python -m giaprimlib.verify.check``) reads the GDS alone. It fails with "guard ring open" unless the tap and every ring metal (li1 and met1 on SKY130, Metal1 on SG13G2) close, the tap holds contacts and each metal is on the tap's net, with "dummy missing" unless the outermost gate at each end of every row is on a tap's net with one net on both sides, and with "dummy ring broken" unless the cap array's dummy units are whole and tied off.
      - ``tests/test_layout_check.py`` (every built cell, and the cases of ``tests/cases/layout_check.toml`` on both kits, one for each branch of the check), and the fault ``guard_ring_gap`` of both primitives configurations.
    * - The reference of the 1:4 mirror has one drain strip, so its rail was a single via's metal and failed met1.6 (SKY130) and M2.d (SG13G2).
      - Minor

@@ -80,7 +80,7 @@ The floorplanner anneals from fixed seeds for a fixed number of steps (eight run
 Utilization
 -----------
 
-A block's utilization is the area of its placed instances over the area inside its ring. Each instance's outline is drawn on the kit's boundary layer (235/4 on SKY130, 189/0 on SG13G2), so the layout check (``python -m giaprimlib.layout.check``) reads the figure back from the flat GDS. The check fails a block under its floor (0.6 for the OTAs), and fails an outline that is not exactly the extent of the shapes inside it. The figure of every block is in ``build/KIT/report/layout.md``.
+A block's utilization is the area of its placed instances over the area inside its ring. Each instance's outline is drawn on the kit's boundary layer (235/4 on SKY130, 189/0 on SG13G2), so the layout check (``python -m giaprimlib.verify.check``) reads the figure back from the flat GDS. The check fails a block under its floor (0.6 for the OTAs), and fails an outline that is not exactly the extent of the shapes inside it. The figure of every block is in ``build/KIT/report/layout.md``.
 
 The utilization counts each instance whole, its own ring, dummies and taps included, so it measures how tightly the instances are packed and not how much of the area holds devices. Every trunk, branch, slot band and gap counts as unused.
 

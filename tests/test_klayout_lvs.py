@@ -10,7 +10,7 @@ import pytest
 from giaprimlib import DesignError
 from giaprimlib.cells import catalogue
 from giaprimlib.kits import load_kit
-from giaprimlib.layout import klayout_lvs
+from giaprimlib.verify import klayout_lvs
 from giaprimlib.layout.export import write_gds
 from giaprimlib.netlist.render import render
 

@@ -11,7 +11,7 @@ import pytest
 
 from giaprimlib.cells import catalogue
 from giaprimlib.kits import KITS, load_kit
-from giaprimlib.layout import check
+from giaprimlib.verify import check
 from giaprimlib.layout.export import write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -220,7 +220,7 @@ def test_command_exit_codes(tmp_path):
     print("running the command on a good cell, a broken one and the kit nokit")
     kit = load_kit("sky130")
     good = build(tmp_path, kit, "diffpair_s_ring")
-    command = [sys.executable, "-m", "giaprimlib.layout.check"]
+    command = [sys.executable, "-m", "giaprimlib.verify.check"]
     result = subprocess.run(command + ["sky130", str(good)], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0 and "1 of 1 files passed" in result.stdout
     result = subprocess.run(command + ["sky130", str(good), str(tmp_path / "absent.gds")], capture_output=True,

@@ -8,7 +8,7 @@ import pytest
 
 from giaprimlib.kits import KITS, load_kit
 from giaprimlib.kits.base import rect
-from giaprimlib.layout import check
+from giaprimlib.verify import check
 from giaprimlib.layout.export import write_gds
 from giaprimlib.primitives import guardring
 

@@ -87,7 +87,7 @@ def check_python(python):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="giaprimlib.layout.klayout_lvs")
+    parser = argparse.ArgumentParser(prog="giaprimlib.verify.klayout_lvs")
     parser.add_argument("kit")
     parser.add_argument("build", help="the kit's build folder, holding gds/ and netlist/")
     parser.add_argument("--deck", help="the kit's run_lvs.py (default: under PDK_ROOT)")

@@ -279,7 +279,7 @@ def check_file(kit, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="giaprimlib.layout.check")
+    parser = argparse.ArgumentParser(prog="giaprimlib.verify.check")
     parser.add_argument("kit")
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)

@@ -138,7 +138,7 @@ The utilization of a block is the area of its placed instances over the area ins
 
 Extraction cannot see a guard ring with a gap or a row without its dummies, so `make check` runs a check of the project's own on every built cell of both kits (`make layout-check`):
 
-    python -m giaprimlib.layout.check KIT GDS...
+    python -m giaprimlib.verify.check KIT GDS...
 
 It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*`, `switchquad_*` or `ota*` a ring. In a block, only the rows marked by the text "matched" on the kit's text layer need their dummies, and a mark that lies on no row is a fault. A block (today a cell named `ota*`) must reach a utilization of 0.6, read from its instance outlines and its ring, and each outline must be exactly the extent of the shapes that lie inside it. In a cap array every unit must face a MIM of the dummy edge on each of its four sides, along its whole edge, and every MIM of another size than the unit must have both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
 
@@ -146,7 +146,7 @@ It reads each GDS alone, with the kit's layer map. A ring must be closed in its 
 
 Two LVS tools judge the cells. signoff's LVS (Magic extraction and netgen) judges every cell of both kits. On SG13G2 the kit's own KLayout deck (`run_lvs.py` under `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/`) judges every signed-off cell in addition (`make klayout-lvs`):
 
-    python -m giaprimlib.layout.klayout_lvs sg13g2 build/sg13g2
+    python -m giaprimlib.verify.klayout_lvs sg13g2 build/sg13g2
 
 The deck reads MOS devices as M elements, while the ngspice schematics call the PSP models as subcircuits, so every SG13G2 cell also gets a CDL view, `build/sg13g2/netlist/CELL.cdl`, rendered from the same template as its schematic. The view gives MOS devices as M, rhigh as R with the substrate as its third terminal and cap_cmim as C. It leaves out a dummy whose terminals all share one net, because the deck's extractor reports no such device, in the same way that signoff drops shorted dummies. The step runs the deck with `$PYTHON_EXE`, in a folder of its own per cell under `build/sg13g2/klayout-lvs/`, prints one line per cell, and exits with 1 when a cell does not match, the deck cannot run, its summary cannot be read, or a view, the deck or the klayout module is missing. The lone guard rings hold no device, so neither tool can compare them, and the step says so on a line each.
 
@@ -169,7 +169,8 @@ The kit tables and `doc/sizing.rst` are generated and committed with their gener
 | `README.md`, `Makefile` | this guide, the build of both kits and the check |
 | `giaprimlib/kits/sky130/`, `giaprimlib/kits/sg13g2/` | layer maps, grids, device templates and SPICE device names of each kit |
 | `giaprimlib/primitives/`, `giaprimlib/blocks/` | the layout generators, and the block floorplanner that every block shares |
-| `giaprimlib/layout/` | the GDS exporter, the klayout.db fallback grid and the layout check |
+| `giaprimlib/layout/` | the GDS exporter and the cuts between metals |
+| `giaprimlib/verify/` | the project's own checks on built cells, which import the cell catalogue: the layout check and the kit's KLayout LVS run |
 | `giaprimlib/netlist/templates/` | Jinja2 schematics |
 | `giaprimlib/sizing/`, `giaprimlib/behavioural/`, `giaprimlib/jitter/` | hand sizing, the behavioural loop model and the jittered-clock PWL writers |
 | `giaprimlib/measure/`, `giaprimlib/report/` | testbench drivers and post scripts, the area table, the worst-corner report and the datasheet |
