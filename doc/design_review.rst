@@ -247,7 +247,7 @@ Cases found in the architecture of the blocks after the primitives had landed, b
    * - The specification accepts SG13G2 with the kit's KLayout LVS, which had never been run. The deck read "netlists don't match" for ``diffpair_m_ring`` against its ngspice schematic, whose PSP devices are subcircuit calls, and it extracts no device whose terminals all share one net, so shorted dummies of the arrays read as missing.
      - Major
      - Every SG13G2 cell has a CDL view from the same template (M, R and C elements, shorted dummies left out), and ``make check`` runs the kit's deck on every signed-off SG13G2 cell and fails on a mismatch.
-     - ``make klayout-lvs`` (18 of 18 signed-off cells match) and ``tests/test_klayout_lvs.py`` (a cut gate, a missing view, a missing deck and an unreadable summary each fail).
+     - ``make klayout-lvs`` (20 of 20 signed-off cells match with the OTAs) and ``tests/test_klayout_lvs.py`` (a cut gate, a missing view, a missing deck, an unreadable summary, a missing signed-off cell, a folder of lone rings and a deck that exits non-zero after a PASS summary each fail).
 
 Tests that could not fail
 -------------------------
@@ -286,6 +286,65 @@ A mutation audit of the suite at 1bcb8c3 planted one bug at a time in a copy and
      - Minor
      - The test asks for under -1000 ppm/K and a cold-to-hot ratio over 1.1 on both kits, with SKY130 a listed miss, and every xfail names ``raises=AssertionError``.
      - ``tests/test_kitdata.py`` and ``tests/test_sizing.py``.
+
+A second audit of main at a613fd2 planted its bugs the same way. Each row gives what passed and the test that now fails on it. Every mutation named was run again against a copy of the mended tree, and each failed at least one test while the real design passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The kit's KLayout LVS step printed "0 of 0 cells match" and passed on a folder of one lone ring, and passed a folder without ``ota1.gds``.
+     - Major
+     - Every signed-off cell of the kit without a GDS fails, and a folder with no signed-off cell fails.
+     - ``tests/test_klayout_lvs.py::test_a_missing_signed_off_cell_fails``, ``test_a_lone_ring_only_fails`` and ``test_an_empty_folder_fails``.
+   * - A deck that printed a PASS summary and then exited non-zero had no test of its own.
+     - Minor
+     - The exit code was already read. A test now holds it.
+     - ``tests/test_klayout_lvs.py::test_a_pass_summary_with_a_failing_exit_fails``.
+   * - ``unity()`` with the phase left wrapped read an unstable OTA at about +333 degrees, and with rising crossings dropped it missed their margin, and every test passed.
+     - Major
+     - Two responses: three poles (1e4, 500 Hz, 200 kHz, 1 MHz) that must read -27.5 degrees, and one whose least margin (10.3 degrees) lies on a rising crossing.
+     - ``tests/test_ota_benches.py::test_three_poles_past_half_a_cycle_read_a_negative_margin`` and ``test_least_margin_on_a_rising_crossing``.
+   * - The output offset and common mode were compared only with zero and the swing bench's VCM shift only through its magnitude, so a doubled figure or a swapped sign passed. The three are computed in the bench decks, not in the post script.
+     - Minor
+     - The macro-model's outputs are set off VCM and apart, and each figure is compared with its hand value (2 mV, 300 / 101 mV and 3 mV against the offset) in both signs.
+     - ``tests/test_ota_benches.py::test_deck_figures_off_vcm_on_the_macro_model``.
+   * - ``size()`` with the output current or the Miller capacitor doubled passed, because the tests compared the sizes with each other or with ``>=``. A first mended test still passed a doubled capacitor, because ``pytest.approx`` keeps an absolute tolerance of 1e-12, more than the capacitor in farads.
+     - Major
+     - The output current, the Miller capacitor and the supply current are compared with values computed in the test from the drawn sizes and the design frequencies, in uA and fF.
+     - ``tests/test_ota.py::test_currents_and_miller_against_the_design_frequencies`` and ``test_sizing_against_hand_calculation``.
+   * - ``budgets()`` taking the least OTA current over the corners passed.
+     - Minor
+     - Two corners of unequal current in both orders.
+     - ``tests/test_sizing.py::test_budget_takes_the_greatest_ota_current``.
+   * - ``scripts/ota_fit.py`` with the two OTAs' fits swapped between the integrators, or the SQNR difference with its sign swapped, passed, because no test called ``study_kit()``.
+     - Major
+     - A written tree of two different OTAs' responses, each fit checked in its own integrator and each difference against a hand subtraction at the same DAC2 treatment.
+     - ``tests/test_ota_fit.py::test_study_puts_each_fit_in_its_own_integrator`` and ``test_study_difference_is_the_fitted_loop_less_the_ideal``.
+   * - ``scripts/block_cost.py`` with the cost a point in microseconds, SG13G2 devices not counted, the parked units in C1, or one input sign on both sides passed.
+     - Major
+     - ``count()`` on SG13G2 lines, ``deck()`` traced through its sources and capacitors, and the cost a point against a hand division of a written run.
+     - ``tests/test_block_cost.py``.
+   * - The layout check passed with the cap array's left or upper dummy test always true, and with the OTA taken out of the cells that need a ring.
+     - Major
+     - Cases without the left, right and upper dummy pieces of a cap array, and a ring gap on ``ota1``.
+     - ``tests/cases/layout_check.toml`` (``cap_dummy_left_piece_removed``, ``cap_dummy_right_piece_removed``, ``cap_dummy_upper_piece_removed``, ``ota_ring_gap``).
+   * - The layout check looked at a block's outer ring only, and passed gaps cut into the cap array's own ring inside ``ota1`` and ``ota2`` on both kits.
+     - Major
+     - An instance whose outline has the tap within 1 um along more than half of at least three sides carries a ring, and a closed ring must lie inside it, each ring counted once. Every closed ring is checked for contacts and its metals. An instance that has lost two whole sides of its ring no longer looks ringed and passes.
+     - ``tests/cases/layout_check.toml`` (``miller_ring_gap_every_layer``, ``miller_ring_gap_tap_only``, ``miller_ring_metal_cut``, ``miller_ring_side_removed``) and ``tests/test_layout_check.py::test_instance_ring_sides``.
+   * - ``make check`` sized and built three times, because ``layout-check`` and ``klayout-lvs`` depended on the phony ``all``, and pytest ran on one core.
+     - Minor
+     - The sizing and the build are file targets with their sources as prerequisites, and pytest runs on every core through pytest-xdist.
+     - A second ``make`` does nothing, and the times of ``.ci/run`` in the closing note of that change.
+   * - The layout check and the KLayout LVS run imported the cell catalogue above them.
+     - Minor
+     - Both moved into ``giaprimlib/verify/``.
+     - The package layout.
 
 OTA
 ---

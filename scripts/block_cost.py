@@ -61,6 +61,11 @@ def timing(output):
     return points, seconds
 
 
+def summary(kit, cell, mos, devices, points, seconds):
+    return (f"block cost: {kit} {cell}: {mos} transistors of {devices} devices, {points:.0f} points "
+            f"({points / PERIODS:.1f} a period), {seconds:.2f} s, {1e3 * seconds / points:.3f} ms a point")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="block_cost")
     parser.add_argument("kit")
@@ -85,8 +90,7 @@ def main(argv=None):
         except DesignError as error:
             print(f"block cost: {error}")
             return 1
-    print(f"block cost: {args.kit} {args.cell}: {mos} transistors of {devices} devices, {points:.0f} points "
-          f"({points / PERIODS:.1f} a period), {seconds:.2f} s, {1e3 * seconds / points:.3f} ms a point")
+    print(summary(args.kit, args.cell, mos, devices, points, seconds))
     return 0
 
 

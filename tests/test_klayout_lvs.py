@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from giaprimlib import DesignError
-from giaprimlib.cells import catalogue
+from giaprimlib.cells import catalogue, signed_off
 from giaprimlib.kits import load_kit
 from giaprimlib.verify import klayout_lvs
 from giaprimlib.layout.export import write_gds
@@ -16,6 +16,7 @@ from giaprimlib.netlist.render import render
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = load_kit("sg13g2")
+DECKS = ROOT / "tests" / "cases"
 
 
 def cdl_lines(name):
@@ -88,6 +89,21 @@ def cut_middle_gate(path):
     layout.write(str(path))
 
 
+def stand_ins(tmp_path, names):
+    """A build folder of placeholder GDS files and views, for decks that never read them."""
+    for folder in ("gds", "netlist"):
+        (tmp_path / folder).mkdir(exist_ok=True)
+    for name in names:
+        (tmp_path / "gds" / f"{name}.gds").write_text("stand-in\n")
+        (tmp_path / "netlist" / f"{name}.cdl").write_text("stand-in\n")
+
+
+@pytest.fixture
+def one_cell(monkeypatch):
+    """Narrow the kit's signed-off cells to diffpair_s_ring, so one run of the real deck is enough."""
+    monkeypatch.setattr(klayout_lvs, "signed_off", lambda kit: ["diffpair_s_ring"])
+
+
 def step(tmp_path, capsys, *extra):
     code = klayout_lvs.main(["sg13g2", str(tmp_path), *extra])
     out = capsys.readouterr().out
@@ -95,35 +111,35 @@ def step(tmp_path, capsys, *extra):
     return code, out
 
 
-def test_a_built_cell_matches(tmp_path, capsys):
+def test_a_built_cell_matches(tmp_path, capsys, one_cell):
     print("running the kit's deck on a built diffpair_s_ring")
     built(tmp_path, "diffpair_s_ring")
     code, out = step(tmp_path, capsys)
     assert code == 0 and "diffpair_s_ring: match" in out and "1 of 1 cells match" in out
 
 
-def test_a_cut_gate_fails_with_the_cell_name(tmp_path, capsys):
+def test_a_cut_gate_fails_with_the_cell_name(tmp_path, capsys, one_cell):
     print("running the kit's deck on diffpair_s_ring with its middle gate cut")
     cut_middle_gate(built(tmp_path, "diffpair_s_ring"))
     code, out = step(tmp_path, capsys)
     assert code == 1 and "diffpair_s_ring: MISMATCH" in out and "0 of 1 cells match" in out
 
 
-def test_a_missing_view_fails(tmp_path, capsys):
+def test_a_missing_view_fails(tmp_path, capsys, one_cell):
     print("running the step on a GDS without its CDL view")
     built(tmp_path, "diffpair_s_ring", view=False)
     code, out = step(tmp_path, capsys)
     assert code == 1 and "diffpair_s_ring: no CDL view" in out
 
 
-def test_an_unreadable_summary_fails(tmp_path, capsys):
+def test_an_unreadable_summary_fails(tmp_path, capsys, one_cell):
     print("running the step with a deck whose summary cannot be read")
     built(tmp_path, "diffpair_s_ring")
-    code, out = step(tmp_path, capsys, "--deck", str(ROOT / "tests" / "cases" / "klayout_lvs_garbled_deck.py"))
+    code, out = step(tmp_path, capsys, "--deck", str(DECKS / "klayout_lvs_garbled_deck.py"))
     assert code == 1 and "diffpair_s_ring: the deck's summary cannot be read" in out
 
 
-def test_a_missing_deck_or_klayout_module_fails(tmp_path, capsys):
+def test_a_missing_deck_or_klayout_module_fails(tmp_path, capsys, one_cell):
     print("running the step with no deck, and with a Python that lacks the klayout module")
     built(tmp_path, "diffpair_s_ring")
     code, out = step(tmp_path, capsys, "--deck", str(tmp_path / "absent.py"))
@@ -133,6 +149,46 @@ def test_a_missing_deck_or_klayout_module_fails(tmp_path, capsys):
     bare.chmod(0o755)
     code, out = step(tmp_path, capsys, "--python", str(bare))
     assert code == 1 and "has no klayout module" in out
+
+
+def test_a_pass_summary_with_a_failing_exit_fails(tmp_path, capsys, one_cell):
+    print("running the step with a deck that prints a PASS summary and exits 1")
+    stand_ins(tmp_path, ["diffpair_s_ring"])
+    code, out = step(tmp_path, capsys, "--deck", str(DECKS / "klayout_lvs_pass_then_exit_deck.py"))
+    assert code == 1 and "diffpair_s_ring: the deck failed with exit 1" in out and "0 of 1 cells match" in out
+
+
+def test_every_signed_off_cell_passes_a_stand_in_deck(tmp_path, capsys):
+    names = signed_off(KIT)
+    print(f"running a passing stand-in deck on all {len(names)} signed-off cells and guardring_s")
+    stand_ins(tmp_path, [*names, "guardring_s"])
+    code, out = step(tmp_path, capsys, "--deck", str(DECKS / "klayout_lvs_pass_deck.py"))
+    assert code == 0 and f"{len(names)} of {len(names)} cells match" in out
+    assert "guardring_s: not compared" in out
+
+
+def test_a_missing_signed_off_cell_fails(tmp_path, capsys):
+    names = signed_off(KIT)
+    print("running a passing stand-in deck on every signed-off cell but ota1")
+    assert "ota1" in names
+    stand_ins(tmp_path, [name for name in names if name != "ota1"])
+    code, out = step(tmp_path, capsys, "--deck", str(DECKS / "klayout_lvs_pass_deck.py"))
+    assert code == 1 and "ota1: no GDS at" in out
+    assert f"{len(names) - 1} of {len(names)} cells match" in out
+
+
+def test_a_lone_ring_only_fails(tmp_path, capsys):
+    print("running the step on a folder that holds guardring_s only")
+    stand_ins(tmp_path, ["guardring_s"])
+    code, out = step(tmp_path, capsys, "--deck", str(DECKS / "klayout_lvs_pass_deck.py"))
+    assert code == 1 and "holds no signed-off cell, only guardring_s" in out
+
+
+def test_an_empty_folder_fails(tmp_path, capsys):
+    print("running the step on an empty gds folder")
+    stand_ins(tmp_path, [])
+    code, out = step(tmp_path, capsys, "--deck", str(DECKS / "klayout_lvs_pass_deck.py"))
+    assert code == 1 and "holds no GDS" in out
 
 
 def test_kits_without_the_deck(tmp_path, capsys):

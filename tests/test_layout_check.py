@@ -107,6 +107,57 @@ def edit_stub_via(layout, kit):
     clear(layout, cuts, {kit.layer(via)})
 
 
+def dummy_piece(layout, kit, side):
+    """The dummy MIM piece furthest to one side of a cap array, found by its centre."""
+    mim = drawn(layout, kit, kit.mim_layers["mim"]).merged()
+    keys = {"left": lambda box: (box.center().x, box.center().y),
+            "right": lambda box: (-box.center().x, box.center().y),
+            "lower": lambda box: (box.center().y, box.center().x),
+            "upper": lambda box: (-box.center().y, box.center().x)}
+    return min((polygon.bbox() for polygon in mim.each()), key=keys[side])
+
+
+def closed_rings(layout, kit):
+    """Outer and inner boxes of every closed tap ring of the top cell, the largest first."""
+    taps = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*kit.layer(kit.ring_layers[0]))))
+    rings = sorted((polygon for polygon in taps.merged().each() if polygon.holes() >= 1),
+                   key=lambda polygon: -polygon.bbox().area())
+    return [(polygon.bbox(), kdb.Polygon(list(polygon.each_point_hole(0))).bbox()) for polygon in rings]
+
+
+def miller_ring(layout, kit):
+    """Outline of the block's instance that holds the MIM, and the boxes of the closed ring inside it."""
+    mim = drawn(layout, kit, kit.mim_layers["mim"])
+    outlines = [polygon.bbox() for polygon in drawn(layout, kit, "boundary").each()
+                if mim.bbox().inside(polygon.bbox())]
+    if len(outlines) != 1:
+        raise ValueError(f"expected one instance outline around the MIM, found {len(outlines)}")
+    rings = [(outer, inner) for outer, inner in closed_rings(layout, kit) if outer.inside(outlines[0])]
+    if len(rings) != 1:
+        raise ValueError(f"expected one closed ring inside the Miller array's outline, found {len(rings)}")
+    return outlines[0], *rings[0]
+
+
+def edit_miller_ring(layout, kit, case):
+    """Cut the bottom side of the Miller array's ring: a gap of the case's width, or the whole side."""
+    outline, outer, inner = miller_ring(layout, kit)
+    if case.get("layers") == "tap":
+        layers = {kit.layer(kit.ring_layers[0])}
+    elif case.get("layers") == "metal":
+        layers = {kit.layer(kit.ring_layers[-1]), kit.layer(kit.ring_layers[-1], "pin")}
+    else:
+        # Every layer but the outlines, which the check reads to find the instance
+        boundary = kit.layer("boundary")
+        layers = {(layout.get_info(index).layer, layout.get_info(index).datatype) for index in layout.layer_indexes()}
+        layers.discard(boundary)
+    if case["edit"] == "miller_ring_side":
+        box = kdb.Box(outline.left, outline.bottom, outline.right, inner.bottom)
+    else:
+        middle = outer.center().x
+        box = kdb.Box(middle - case["width"] // 2, outline.bottom, middle + case["width"] // 2, inner.bottom)
+    gap.cut(layout, box, layers)
+
+
 def matched_mark(layout):
     """The layer index and text shape of the mark on a block's matched row."""
     cell = layout.top_cell()
@@ -158,7 +209,7 @@ def make_case(tmp_path, kit, case):
         layout = kdb.Layout()
         layout.create_cell(case["cell"])
     elif edit in ("ring_gap", "metal_cut"):
-        outer, inner = gap.ring_boxes(layout, kit)
+        outer, inner = closed_rings(layout, kit)[0]
         metal = kit.ring_layers[-1]
         layers = None if edit == "ring_gap" else {kit.layer(metal), kit.layer(metal, "pin")}
         gap.cut(layout, gap.bottom_gap(outer, inner), layers)
@@ -172,10 +223,11 @@ def make_case(tmp_path, kit, case):
         edit_stub_via(layout, kit)
     elif edit in ("left_dummy", "right_dummy"):
         edit_gates(layout, kit, edit.split("_")[0])
-    elif edit == "dummy_unit":
-        mim = kdb.Region(layout.top_cell().shapes(layout.find_layer(*kit.layer(kit.mim_layers["mim"]))))
-        corner = min(mim.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
-        gap.cut(layout, corner.bbox(), {kit.layer(kit.mim_layers["mim"]), kit.layer(kit.mim_layers["plate_cut"])})
+    elif edit == "dummy_piece":
+        piece = dummy_piece(layout, kit, case["side"])
+        gap.cut(layout, piece, {kit.layer(kit.mim_layers["mim"]), kit.layer(kit.mim_layers["plate_cut"])})
+    elif edit in ("miller_ring_gap", "miller_ring_side"):
+        edit_miller_ring(layout, kit, case)
     elif edit == "marked_row_dummy":
         edit_marked_row(layout, kit)
     elif edit == "mark_off_row":
@@ -214,6 +266,44 @@ def test_broken_case_fails_with_its_message(tmp_path, kit_name, case):
     print("  " + "; ".join(lines))
     assert not passed
     assert any(says in line for line in lines)
+
+
+# Tap bars along an outline of 20 x 10 um, centred on each side: the length of each bar (bottom, top, left,
+# right) in nm, their inset from the outline, and the sides that the check must count. An instance with
+# three or more such sides carries a ring.
+SIDES = [
+    ("whole_ring", (20000, 20000, 10000, 10000), 100, 4),
+    ("one_side_missing", (0, 20000, 10000, 10000), 100, 3),
+    ("body_strips_of_a_row", (20000, 20000, 0, 0), 100, 2),
+    ("left_just_over_half", (0, 17800, 5100, 7800), 100, 3),
+    ("left_just_under_half", (0, 17800, 4900, 7800), 100, 2),
+    ("inset_inside_reach", (20000, 20000, 10000, 10000), 950, 4),
+    ("inset_past_reach", (20000, 20000, 10000, 10000), 1050, 0),
+]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("label, runs, inset, sides", SIDES, ids=[row[0] for row in SIDES])
+def test_instance_ring_sides(kit_name, label, runs, inset, sides):
+    kit = load_kit(kit_name)
+    print(f"{kit_name} {label}: tap bars of {runs} nm at {inset} nm inside the outline, expecting {sides} sides")
+    layout = kdb.Layout()
+    cell = layout.create_cell("block")
+    outline = kdb.Box(0, 0, 20000, 10000)
+    cell.shapes(layout.layer(*kit.layer("boundary"))).insert(outline)
+    taps = cell.shapes(layout.layer(*kit.layer(kit.ring_layers[0])))
+    bottom, top, left, right = runs
+    x, y = outline.center().x, outline.center().y
+    for run, box in ((bottom, kdb.Box(x - bottom // 2, inset, x + bottom // 2, inset + 300)),
+                     (top, kdb.Box(x - top // 2, 10000 - inset - 300, x + top // 2, 10000 - inset)),
+                     (left, kdb.Box(inset, y - left // 2, inset + 300, y + left // 2)),
+                     (right, kdb.Box(20000 - inset - 300, y - right // 2, 20000 - inset, y + right // 2))):
+        if run:
+            taps.insert(box)
+    found = check.Cell(layout, cell, kit)
+    print(f"  counted {found.ring_sides(outline)} sides")
+    assert found.ring_sides(outline) == sides
+    assert len(found.ringed()) == (sides >= 3)
 
 
 def test_command_exit_codes(tmp_path):

@@ -52,6 +52,62 @@ def test_output_check_either_side_of_the_limit(scale, passes):
             ota.check_output(10e6, 1e-12, 10, scale * needed)
 
 
+def mirrored(amplifier, name):
+    """Current (A) that a device in the bias row's mirror takes from the reference, by drawn width."""
+    reference, device = amplifier["devices"]["MR"], amplifier["devices"][name]
+    return amplifier["ibias_a"] * device["w_um"] * device["fingers"] / (reference["w_um"] * reference["fingers"])
+
+
+def fresh(kit, name, load_f):
+    entries = description.load()["kits"][kit][name]
+    amplifier = ota.size(kit, load_table(kit), entries, {"c_load_f": load_f}, limit_um=ota.FINGER_LIMIT[kit],
+                         least_um=ota.FINGER_LEAST[kit])
+    return entries, amplifier
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name", ["ota1", "ota2"])
+def test_currents_and_miller_against_the_design_frequencies(kit, name):
+    load = sized(kit)[name]["load"]["c_load_f"]
+    entries, amplifier = fresh(kit, name, load)
+    sink = amplifier["devices"]["MSA"]
+    reference = amplifier["devices"]["MR"]
+
+    # Output branch: gm2 = 2 pi 1.73 f_u C_L, drawn on the sink's width step of 0.01 um a finger
+    needed = 2 * math.pi * 1.73 * entries["unity_hz"] * load / entries["output"]["gm_over_id"]
+    step = entries["ibias_a"] * sink["fingers"] * 0.01 / (reference["w_um"] * reference["fingers"])
+    output = mirrored(amplifier, "MSA")
+    print(f"{kit} {name}: output {amplifier['output_a'] * 1e6:.3f} uA, mirrored {output * 1e6:.3f} uA, "
+          f"needed {needed * 1e6:.3f} uA within {step * 1e9:.1f} nA")
+    # Compare in uA and fF, because pytest.approx's default 1e-12 absolute tolerance hides a doubled 0.4 pF
+    assert amplifier["output_a"] * 1e6 == pytest.approx(output * 1e6, rel=1e-9)
+    assert needed <= output <= needed + step
+
+    # Miller capacitor from gm1 at half the tail current
+    tail = mirrored(amplifier, "MT")
+    gm1 = entries["input"]["gm_over_id"] * tail / 2
+    miller = gm1 / (2 * math.pi * entries["miller_hz"])
+    print(f"{kit} {name}: Cc {amplifier['miller_f'] * 1e15:.2f} fF against {miller * 1e15:.2f} fF")
+    assert amplifier["gm1_s"] * 1e6 == pytest.approx(gm1 * 1e6, rel=1e-9)
+    assert amplifier["miller_f"] * 1e15 == pytest.approx(miller * 1e15, rel=1e-9)
+
+    # Supply: the loads and the CMFB pair return both tails to VDD, beside the two output branches
+    supply = tail + mirrored(amplifier, "MTC") + 2 * output
+    print(f"{kit} {name}: supply {amplifier['supply_a'] * 1e6:.3f} uA against {supply * 1e6:.3f} uA")
+    assert amplifier["supply_a"] * 1e6 == pytest.approx(supply * 1e6, rel=1e-9)
+
+
+def test_sizing_against_hand_calculation():
+    # sky130 ota1 into 2 pF: 2 pi 1.73 x 3.5 MHz x 2 pF / 12 is 6.341 uA a side, 18 x 0.5 uA / (2 pi 3.2 MHz)
+    # is 447.6 fF, and the supply 1 + 1 + 2 x 6.341 uA is 14.68 uA
+    _, amplifier = fresh("sky130", "ota1", 2e-12)
+    print(f"sky130 ota1 into 2 pF: {amplifier['output_a'] * 1e6:.3f} uA a side, Cc "
+          f"{amplifier['miller_f'] * 1e15:.1f} fF, supply {amplifier['supply_a'] * 1e6:.2f} uA")
+    assert amplifier["output_a"] * 1e6 == pytest.approx(6.341, rel=3e-3)
+    assert amplifier["miller_f"] * 1e15 == pytest.approx(447.6, rel=1e-3)
+    assert amplifier["supply_a"] * 1e6 == pytest.approx(14.68, rel=3e-3)
+
+
 def test_density_against_the_table():
     table = load_table("sky130")
     print("reading the current density of the sky130 nmos at L = 1 um from its sweep")

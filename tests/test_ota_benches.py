@@ -28,7 +28,8 @@ TIMEOUT = 300
 # Two-pole macro-model with ideal elements. The differential path is two VCCS stages into noiseless
 # RC poles, and the common-mode loop a VCCS comparing CM with VCM into NC, one more pole and the sense
 # pole. The outputs are ideal sources behind 10 Ohm, so the kit loads on them hardly change either path. Cff
-# couples VCM straight into CM as the capacitances of a real CMFB pair do. The inner nets of the
+# couples VCM straight into CM as the capacitances of a real CMFB pair do. Skew parts the outputs after the
+# limiter, so that with a lower limit the servo cannot bring them together. The inner nets of the
 # replicas are fixed voltages, and only the two input resistors are noisy.
 BEHAVIOURAL = """
 .subckt {cell} INP INN OUTP OUTN VCM IBIAS VDD VSS
@@ -48,8 +49,8 @@ Cc1 NC VSS {cc1}
 Gc2 VSS c2 NC VSS 1m
 Rc2 c2 VSS 1k noisy=0
 Cc2 c2 VSS {cc2}
-Boutp sourcep VSS v = {base} + v(c2) + {half} * tanh(v(d2) / {limit})
-Boutn sourcen VSS v = {base} + v(c2) - {half} * tanh(v(d2) / {limit})
+Boutp sourcep VSS v = {base_p} + v(c2) + {half} * tanh(v(d2) / {limit})
+Boutn sourcen VSS v = {base_n} + v(c2) - {half} * tanh(v(d2) / {limit})
 Rop sourcep OUTP 10 noisy=0
 Ron sourcen OUTN 10 noisy=0
 Rsa OUTP CM {rs} noisy=0
@@ -67,14 +68,15 @@ MACRO = {"gm1": 1e-4, "r1": 1e8, "p1": 500.0, "p2": 8e6, "gcm": 1e-4, "rc1": 1e6
          "rs": 5e5, "ph": 2e6, "rn": 1e4, "supply": 123.4e-6}
 
 
-def behavioural(kit, cell="ota1", offset=0.0, limit=None, da=None, db=None, t=0.3, nb=0.75, cff=0.0):
+def behavioural(kit, cell="ota1", offset=0.0, skew=0.0, limit=None, da=None, db=None, t=0.3, nb=0.75, cff=0.0):
     vdd = SUPPLY[kit]
     # The tail gate is the IBIAS pin, which takes the bias current
     return BEHAVIOURAL.format(
         bias=f"Vnb IBIAS VSS {nb}", cell=cell, supply=MACRO["supply"], rn=MACRO["rn"], gm1=MACRO["gm1"], r1=MACRO["r1"],
         c1=1 / (2 * math.pi * MACRO["r1"] * MACRO["p1"]), c2=1 / (2 * math.pi * 1e3 * MACRO["p2"]),
         gcm=MACRO["gcm"], rc1=MACRO["rc1"], cc1=1 / (2 * math.pi * MACRO["rc1"] * MACRO["pc1"]),
-        cc2=1 / (2 * math.pi * 1e3 * MACRO["pc2"]), base=vdd / 2 + offset, half=(limit or 10 * vdd) / 2,
+        cc2=1 / (2 * math.pi * 1e3 * MACRO["pc2"]), base_p=vdd / 2 + offset + skew / 2,
+        base_n=vdd / 2 + offset - skew / 2, half=(limit or 10 * vdd) / 2,
         limit=limit or 10 * vdd, rs=MACRO["rs"], ccm=1 / (2 * math.pi * MACRO["rs"] / 2 * MACRO["ph"]),
         cff=cff, t=t, da=da or vdd / 2, db=db or vdd / 2)
 
@@ -290,6 +292,21 @@ def test_open_loop_reading_against_two_poles():
     assert ota.unity(frequency, response, "A")[1] == pytest.approx(crossing(poles(1e4, 500, 2e6))[1], abs=0.2)
 
 
+def test_three_poles_past_half_a_cycle_read_a_negative_margin():
+    print("reading 1e4 over poles at 500 Hz, 200 kHz and 1 MHz, whose phase passes -180 degrees before unity")
+    corners = (500, 2e5, 1e6)
+    frequency = sweep()
+    response = np.array([poles(1e4, *corners)(value) for value in frequency])
+    found, margin = ota.unity(frequency, response, "A")
+
+    # Sum the phase of each pole at the crossing, because np.angle would wrap it
+    unity = crossing(poles(1e4, *corners))[0]
+    expected = 180 - sum(math.degrees(math.atan(unity / corner)) for corner in corners)
+    assert expected == pytest.approx(-27.5, abs=0.1)
+    assert found == pytest.approx(unity, rel=5e-3)
+    assert margin == pytest.approx(expected, abs=0.2)
+
+
 def shaped(levels, phases):
     """A response through the given (Hz, dB) and (Hz, degrees) corners, straight in log frequency."""
     frequency = sweep()
@@ -298,15 +315,27 @@ def shaped(levels, phases):
     return frequency, 10 ** (level / 20) * np.exp(1j * np.radians(phase))
 
 
+# Falls through unity at 1 MHz, rises back at 2 MHz and falls again at 10 MHz
+THREE_CROSSINGS = [(1, 60), (1e6, 0), (1.5e6, -6), (2e6, 0), (3e6, 6), (1e7, 0), (1e9, -100)]
+
+
 @pytest.mark.parametrize("first, last", [(40.0, 70.0), (70.0, 40.0)])
 def test_last_crossing_and_least_margin_in_either_order(first, last):
     print(f"reading a response that falls through unity at 1 MHz ({first} degrees) and 10 MHz ({last} degrees)")
-    levels = [(1, 60), (1e6, 0), (1.5e6, -6), (2e6, 0), (3e6, 6), (1e7, 0), (1e9, -100)]
     phases = [(1, 0), (1e6, first - 180), (2e6, -120), (1e7, last - 180), (1e9, last - 180)]
-    frequency, response = shaped(levels, phases)
+    frequency, response = shaped(THREE_CROSSINGS, phases)
     found, margin = ota.unity(frequency, response, "A")
     assert found == pytest.approx(1e7, rel=1e-3)
     assert margin == pytest.approx(40.0, abs=0.2)
+
+
+def test_least_margin_on_a_rising_crossing():
+    print("reading a response with 60 degrees of margin where it falls through unity and 10 where it rises at 2 MHz")
+    phases = [(1, 0), (1e6, -120), (2e6, -170), (1e7, -120), (1e9, -120)]
+    frequency, response = shaped(THREE_CROSSINGS, phases)
+    found, margin = ota.unity(frequency, response, "A")
+    assert found == pytest.approx(1e7, rel=1e-3)
+    assert margin == pytest.approx(10.3, abs=0.05)
 
 
 @pytest.mark.parametrize("levels, message", [
@@ -597,13 +626,39 @@ def test_swing_out_of_reach_fails_in_either_order(tmp_path, capsys, offset, wors
     deck = printed(output)
     print(deck)
 
-    # The VCM servo stops at 0.1 V, so the common mode stays 4 mV off and one output is 9 mV short
-    assert abs(deck["swing_vcm_shift_mv"]) == pytest.approx(100, abs=1e-3)
+    # The VCM servo stops at 0.1 V against the offset, so the common mode stays 4 mV off and one output is 9 mV short
+    assert deck["swing_vcm_shift_mv"] == pytest.approx(-math.copysign(100, offset), abs=1e-3)
     errors = {"outp": abs(deck["swing_outp_v"] - (vdd - 0.15)), "outn": abs(deck["swing_outn_v"] - 0.15)}
     assert errors[worse] == pytest.approx(0.009, abs=2e-4)
     assert deck["swing_hold_mv"] == pytest.approx(errors[worse] * 1e3, abs=1e-3)
     assert ota.main(["sky130", "ota1", "--bench", "swing", "--folder", str(folder)]) == 1
     assert "so the gain at the swing cannot be read" in capsys.readouterr().err
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("kit, sign", [("sky130", 1), ("sg13g2", -1)])
+def test_deck_figures_off_vcm_on_the_macro_model(tmp_path, capsys, kit, sign):
+    offset, skew, limit = 0.3 * sign, 3e-3 * sign, 1e-3
+    loop = MACRO["gcm"] * MACRO["rc1"]
+    print(f"running ota_ac and ota_swing on {kit} with the macro-model's outputs {offset:g} V off VCM, "
+          f"and in ota_ac {skew * 1e3:g} mV apart past a limit of {limit * 1e3:g} mV")
+    folder, output = run_bench(tmp_path, kit, "ac", behavioural(kit, offset=offset, skew=skew, limit=limit),
+                               name="ac")
+    deck = printed(output)
+    print(deck)
+
+    # The servo closes the outputs by the limit only, and the common-mode loop leaves 1 / (1 + loop) of the offset
+    assert deck["output_offset_mv"] == pytest.approx((skew - sign * limit) * 1e3, rel=1e-3)
+    assert deck["output_cm_mv"] == pytest.approx(offset / (1 + loop) * 1e3, rel=1e-3)
+    assert ota.main([kit, "ota1", "--folder", str(folder)]) == 1
+    assert f"settled {deck['output_offset_mv']:.4g} mV apart at VCM" in capsys.readouterr().err
+
+    # The VCM servo moves the pin against the offset by 1 / loop of it
+    folder, output = run_bench(tmp_path, kit, "swing", behavioural(kit, offset=offset), name="swing")
+    deck = printed(output)
+    print(deck)
+    assert deck["swing_vcm_shift_mv"] == pytest.approx(-offset / loop * 1e3, rel=5e-3)
+    assert deck["swing_hold_mv"] < 0.1
 
 
 def transistor_run(tmp_path, kit):

@@ -13,11 +13,18 @@ from giaprimlib.behavioural.loop import Loop
 from giaprimlib.behavioural.ota import Fit, TwoPole
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "ota_fit.py"
+SIZING = Path(__file__).resolve().parent / "cases" / "ota_fit_sizing.json"
 SWEEP = np.logspace(0, 9, 181)
 KNOWN = TwoPole(gain=3000.0, pole1_hz=900.0, pole2_hz=9e6, zero_hz=-40e6)
 LAYOUT = {"tt": KNOWN,
           "ss_hot_rcmin": TwoPole(gain=2500.0, pole1_hz=800.0, pole2_hz=7e6, zero_hz=-35e6),
           "ff_cold_rcmax": TwoPole(gain=3500.0, pole1_hz=1000.0, pole2_hz=11e6, zero_hz=-45e6)}
+
+# Study fits of two corners, OTA2 faster and of lower gain than OTA1 so a swap shows
+STUDY_OTA1 = {"tt": KNOWN, "ss_hot_rcmin": LAYOUT["ss_hot_rcmin"]}
+STUDY_OTA2 = {"tt": TwoPole(gain=1000.0, pole1_hz=8e3, pole2_hz=25e6, zero_hz=-80e6),
+              "ss_hot_rcmin": TwoPole(gain=800.0, pole1_hz=7e3, pole2_hz=20e6, zero_hz=-70e6)}
+STUDY_RATIOS = np.array([1.4, 1.6, 1.8])
 
 
 def load_script():
@@ -36,12 +43,15 @@ def write_sweep(path, ota, frequency=SWEEP):
     return path
 
 
-def write_run(build, kit, models=LAYOUT):
-    """A signoff tree of one kit with every sweep, its spec table and a report that agrees with it."""
+def write_run(build, kit, models=LAYOUT, second=None):
+    """A signoff tree of one kit with every sweep, its spec table and a report that agrees with it.
+
+    OTA2 takes the models of second where given, and those of OTA1 otherwise.
+    """
     script = load_script()
     table = []
-    for ota in script.OTAS:
-        for corner, model in models.items():
+    for ota, chosen in zip(script.OTAS, (models, second or models)):
+        for corner, model in chosen.items():
             write_sweep(script.data_path(build, kit, ota, corner), model)
             table.append({"row": f"{ota}_unity", "where": corner, "value": f"{model.unity_hz / 1e6:.6g}",
                           "unit": "MHz", "netlist": "layout"})
@@ -202,3 +212,86 @@ def test_fitted_loop_places_each_model_in_its_own_integrator():
     loop = script.fitted_loop(ideal, first, second)
     assert loop.ota1 is first and loop.ota2 is second
     assert (loop.k1, loop.k2, loop.dac2, loop.g, loop.delay) == (ideal.k1, ideal.k2, ideal.dac2, ideal.g, ideal.delay)
+
+
+def write_study_tree(build, kit="sg13g2"):
+    """Written sweeps of both OTAs at two corners and a sized loop, fitted into the rows the study takes."""
+    script = load_script()
+    write_run(build, kit, STUDY_OTA1, STUDY_OTA2)
+    (build / kit).mkdir(parents=True, exist_ok=True)
+    (build / kit / "sizing.json").write_text(SIZING.read_text())
+    return script, script.fit_kit(kit, build, corners=tuple(STUDY_OTA1))
+
+
+@pytest.fixture(scope="module")
+def study_run(tmp_path_factory):
+    """One short study of two sets on the written tree, with every loop it evaluated beside what it measured."""
+    build = tmp_path_factory.mktemp("study")
+    script, rows = write_study_tree(build)
+    evaluated = []
+    measure = script.evaluate
+
+    def recording(loop, starts):
+        values = measure(loop, starts)
+        evaluated.append((loop, values))
+        return values
+
+    # Patch the study's own copy of the script, which no other test shares
+    script.evaluate = recording
+    study = script.study_kit("sg13g2", rows, build, sets=2, ratios=STUDY_RATIOS)
+    return rows, study, evaluated
+
+
+def test_study_puts_each_fit_in_its_own_integrator(study_run):
+    print("checking which integrator holds each fit in every loop the study of two corners evaluated")
+    rows, study, evaluated = study_run
+    fits = {(row.ota, row.corner): row.result.ota for row in rows}
+    results = study["results"]
+    assert [(entry["label"], entry["dac2"]) for entry in results] == [
+        (label, dac2) for label in ("ideal OTAs", "fitted, tt", "fitted, ss_hot_rcmin")
+        for dac2 in ("sized", "retuned")]
+    assert len(evaluated) == len(results)
+
+    for entry, (loop, values) in zip(results, evaluated):
+        print(f"  {entry['label']}, {entry['dac2']} DAC2: OTA1 {loop.ota1}, OTA2 {loop.ota2}")
+        assert entry["expected_worst"] == values["expected_worst"]
+        assert loop.dac2 == pytest.approx(entry["ratio"] * study["c"])
+        if entry["label"] == "ideal OTAs":
+            assert (loop.ota1, loop.ota2, loop.gain1, loop.gain2) == (None, None, None, None)
+            continue
+        corner = entry["label"].removeprefix("fitted, ")
+        assert loop.ota1 == fits[("ota1", corner)] and loop.ota2 == fits[("ota2", corner)]
+        assert loop.ota1.gain == pytest.approx(STUDY_OTA1[corner].gain, rel=0.01)
+        assert loop.ota2.gain == pytest.approx(STUDY_OTA2[corner].gain, rel=0.01)
+
+
+def test_study_difference_is_the_fitted_loop_less_the_ideal(study_run):
+    print("comparing each difference of the study with its own worsts at the same DAC2 treatment")
+    _, study, _ = study_run
+    ideal = {entry["dac2"]: entry["expected_worst"] for entry in study["results"] if entry["label"] == "ideal OTAs"}
+    print(f"  ideal OTAs: {ideal['sized']:.2f} dB at the sized DAC2 and {ideal['retuned']:.2f} dB retuned")
+    assert ideal["sized"] != ideal["retuned"]
+    for entry in study["results"]:
+        expected = entry["expected_worst"] - ideal[entry["dac2"]]
+        print(f"  {entry['label']}, {entry['dac2']}: {entry['expected_worst']:.2f} dB, difference "
+              f"{entry['difference']:+.2f} dB against {expected:+.2f} dB by hand")
+        assert entry["difference"] == pytest.approx(expected, abs=1e-9)
+
+    # OTAs of 58 to 70 dB gain must cost SQNR at the sized weight
+    fitted = [entry for entry in study["results"] if entry["label"] != "ideal OTAs" and entry["dac2"] == "sized"]
+    assert all(entry["difference"] < 0 for entry in fitted)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no ota2", "no corner of sg13g2 has fits of both OTAs"),
+    ("no sizing", "sizing.json is missing"),
+])
+def test_study_without_its_inputs_raises(tmp_path, damage, message):
+    print(f"starting the SQNR study with damage: {damage}")
+    script, rows = write_study_tree(tmp_path)
+    if damage == "no ota2":
+        rows = [row for row in rows if row.ota == "ota1"]
+    else:
+        (tmp_path / "sg13g2" / "sizing.json").unlink()
+    with pytest.raises(DesignError, match=message):
+        script.study_kit("sg13g2", rows, tmp_path, sets=2, ratios=STUDY_RATIOS)

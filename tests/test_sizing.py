@@ -12,7 +12,7 @@ from giaprimlib.behavioural.study import starting_states
 from giaprimlib.sizing import description as blocks
 from giaprimlib.sizing import loopgain, noise, trim
 from giaprimlib.sizing.design import real_loop
-from giaprimlib.sizing.report import code_step
+from giaprimlib.sizing.report import budgets, code_step
 from giaprimlib.sizing.passives import Passives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -277,6 +277,19 @@ def test_sized_design_meets_its_own_rules(sized, kit):
     assert result["trim"]["low"] <= result["trim"]["needed_low"]
     assert result["trim"]["high"] >= result["trim"]["needed_high"]
     assert all(expected["sndr_worst"] >= 68 for expected in result["expected"].values())
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_budget_takes_the_greatest_ota_current(sized, order):
+    corners = {"ota1": [("tt", 18.0e-6), ("ss_hot_rcmin", 23.5e-6)],
+               "ota2": [("tt", 30.0e-6), ("ff_cold_rcmax", 41.25e-6)]}
+    if order == "falling":
+        corners = {cell: pairs[::-1] for cell, pairs in corners.items()}
+    measured = {cell: dict(pairs) for cell, pairs in corners.items()}
+    _, current, _ = budgets("sky130", blocks.load(), sized["sky130"], measured)
+    print(f"corners in {order} order: OTA1 {current['OTA1']} uA, OTA2 {current['OTA2']} uA budgeted")
+    assert current["OTA1"] == pytest.approx(23.5)
+    assert current["OTA2"] == pytest.approx(41.25)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,

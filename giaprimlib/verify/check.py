@@ -17,6 +17,10 @@ NEEDS_UNITS = ("caparray",)
 MATCHED = "matched"
 # Blocks placed by the floorplanner and the least share of their ring that their instances must cover
 LEAST_UTILIZATION = {"ota": 0.6}
+# An instance carries a ring of its own when its tap runs within this reach (nm) of its outline along more
+# than half of at least this many sides; a row's body tap runs along one side only
+RING_REACH = 1000
+RING_SIDES = 3
 
 
 class LayoutFault(Exception):
@@ -90,8 +94,32 @@ class Cell:
         found = self.l2n.probe_net(region, point)
         return None if found is None else found.cluster_id
 
-    def rings(self):
-        """Closed tap rings, or a fault when a ring is open or missing."""
+    def rings(self, own):
+        """Closed tap rings, or a fault when a ring is open or missing.
+
+        The cell's own ring is looked for when own is set, and a ring of its own inside every instance outline
+        that carries one, so the cell must hold at least as many closed rings as these add up to. Each closed
+        ring must be contacted and closed in every ring metal on the tap's net.
+        """
+        closed = [polygon for polygon in self.taps.merged().each() if polygon.holes() >= 1]
+        unclaimed = list(closed)
+        if own:
+            unclaimed.remove(self.own_ring(closed))
+        for outline in self.ringed():
+            box = outline.bbox()
+            centre = box.center()
+            found = [polygon for polygon in unclaimed if polygon.bbox().inside(box)
+                     and kdb.Polygon(list(polygon.each_point_hole(0))).inside(centre)]
+            if not found:
+                raise LayoutFault(f"{self.name}: guard ring open in {self.kit.ring_layers[0]} around the instance "
+                                  f"at ({box.left / 1000:.3f}, {box.bottom / 1000:.3f})")
+            unclaimed.remove(found[0])
+        for polygon in closed:
+            self.ring_metals(polygon)
+        return len(closed)
+
+    def own_ring(self, closed):
+        """The closed ring around the cell's content."""
         everything = self.cell.bbox()
         if self.rows.is_empty():
             target = kdb.Box(everything.center(), everything.center())
@@ -101,22 +129,51 @@ class Cell:
                       and polygon.bbox().contains(target.p2)]
         if not candidates:
             raise LayoutFault(f"{self.name}: no guard ring found around the cell's content")
-        closed = [polygon for polygon in candidates if polygon.holes() >= 1]
-        if not closed:
+        around = [polygon for polygon in candidates if polygon in closed]
+        if not around:
             raise LayoutFault(f"{self.name}: guard ring open in {self.kit.ring_layers[0]}")
-        for polygon in closed:
-            band = kdb.Region(polygon)
-            contacts = self.regions[self.kit.check_layers["stack"][0]] & band
-            if contacts.is_empty():
-                raise LayoutFault(f"{self.name}: guard ring open, no contact on its tap")
-            tap_net = self.net(self.taps, inside(polygon))
-            for metal in self.kit.ring_layers[1:]:
-                loops = [piece for piece in (self.regions[metal] & band).merged().each() if piece.holes() >= 1]
-                if not loops:
-                    raise LayoutFault(f"{self.name}: guard ring open in {metal}")
-                if self.net(self.regions[metal], inside(loops[0])) != tap_net:
-                    raise LayoutFault(f"{self.name}: guard ring open, its {metal} is not on the tap's net")
-        return len(closed)
+        return around[0]
+
+    def ring_metals(self, polygon):
+        """A closed tap ring must be contacted and closed in every ring metal on the tap's net."""
+        band = kdb.Region(polygon)
+        contacts = self.regions[self.kit.check_layers["stack"][0]] & band
+        if contacts.is_empty():
+            raise LayoutFault(f"{self.name}: guard ring open, no contact on its tap")
+        tap_net = self.net(self.taps, inside(polygon))
+        for metal in self.kit.ring_layers[1:]:
+            loops = [piece for piece in (self.regions[metal] & band).merged().each() if piece.holes() >= 1]
+            if not loops:
+                raise LayoutFault(f"{self.name}: guard ring open in {metal}")
+            if self.net(self.regions[metal], inside(loops[0])) != tap_net:
+                raise LayoutFault(f"{self.name}: guard ring open, its {metal} is not on the tap's net")
+
+    def outlines(self):
+        index = self.layout.find_layer(*self.kit.layer("boundary"))
+        return kdb.Region() if index is None else kdb.Region(self.cell.begin_shapes_rec(index))
+
+    def ring_sides(self, box):
+        """Sides of an outline along which the tap, within reach of the side, runs for more than half its length."""
+        reach = min(RING_REACH, box.width() // 2, box.height() // 2)
+        strips = [(kdb.Box(box.left, box.bottom, box.right, box.bottom + reach), True),
+                  (kdb.Box(box.left, box.top - reach, box.right, box.top), True),
+                  (kdb.Box(box.left, box.bottom, box.left + reach, box.top), False),
+                  (kdb.Box(box.right - reach, box.bottom, box.right, box.top), False)]
+        sides = 0
+        for strip, across in strips:
+            # Stretch each tap piece over the strip's depth, so the merged area over that depth is the length run
+            spans = kdb.Region()
+            for piece in (self.taps & kdb.Region(strip)).each():
+                part = piece.bbox()
+                spans.insert(kdb.Box(part.left, strip.bottom, part.right, strip.top) if across
+                             else kdb.Box(strip.left, part.bottom, strip.right, part.top))
+            run = spans.merged().area() / reach
+            sides += 2 * run > (strip.width() if across else strip.height())
+        return sides
+
+    def ringed(self):
+        """Instance outlines that carry a ring of their own."""
+        return [outline for outline in self.outlines().each() if self.ring_sides(outline.bbox()) >= RING_SIDES]
 
     def utilization(self):
         """Area of the instance outlines over the area inside the ring that holds them, in um2.
@@ -125,7 +182,7 @@ class Cell:
         larger than its instance cannot raise the figure.
         """
         index = self.layout.find_layer(*self.kit.layer("boundary"))
-        outlines = kdb.Region() if index is None else kdb.Region(self.cell.begin_shapes_rec(index))
+        outlines = self.outlines()
         if outlines.is_empty():
             raise LayoutFault(f"{self.name}: no instance outlines on the boundary layer")
         drawn = kdb.Region()
@@ -260,7 +317,7 @@ def check_file(kit, path):
             rows = found.dummies(row_needed)
             if row_needed and rows == 0:
                 raise LayoutFault(f"{cell.name}: no matched row found")
-            rings = found.rings() if ring_needed else 0
+            rings = found.rings(ring_needed)
             units = found.units() if units_needed else 0
             text = f"{cell.name}: ok, {rows} rows with dummies, {rings} closed rings"
             text += f", {units} dummies around the array" if units_needed else ""

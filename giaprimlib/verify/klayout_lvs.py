@@ -112,11 +112,19 @@ def main(argv=None):
         return 1
 
     # A lone guard ring holds no device, so neither this deck nor signoff's LVS can compare it
-    judged = set(signed_off(load_kit(args.kit)))
-    for gds in cells:
-        if gds.stem not in judged:
-            print(f"klayout lvs: {gds.stem}: not compared, it holds no device and is built for the layout check's tests")
-    cells = [gds for gds in cells if gds.stem in judged]
+    judged = signed_off(load_kit(args.kit))
+    present = {gds.stem: gds for gds in cells}
+    for name in sorted(set(present) - set(judged)):
+        print(f"klayout lvs: {name}: not compared, it holds no device and is built for the layout check's tests")
+    if not set(present) & set(judged):
+        print(f"klayout lvs: {build / 'gds'} holds no signed-off cell, only {', '.join(sorted(present))}")
+        return 1
+
+    # Count every signed-off cell without a GDS as failed
+    missing = [name for name in judged if name not in present]
+    for name in missing:
+        print(f"klayout lvs: {name}: no GDS at {build / 'gds' / name}.gds, though the kit signs it off")
+    cells = [present[name] for name in judged if name in present]
 
     # Run each cell in its own folder, two at a time
     runs = build / "klayout-lvs"
@@ -127,7 +135,8 @@ def main(argv=None):
         for passed, line in results:
             print(f"klayout lvs: {line}", flush=True)
             failed += not passed
-    print(f"klayout lvs: {len(cells) - failed} of {len(cells)} cells match")
+    failed += len(missing)
+    print(f"klayout lvs: {len(judged) - failed} of {len(judged)} cells match")
     return 1 if failed else 0
 
 

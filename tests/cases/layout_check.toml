@@ -80,14 +80,37 @@ cell = "diffpair_s"
 edit = "missing"
 says = "no such file"
 
-# The strip of the dummy edge at the lower left corner removed
+# One piece of the dummy edge removed on each side: the lower and upper strips, and the lowest piece of the
+# left and right columns
 [[case]]
 name = "cap_dummy_edge_piece_removed"
 cell = "caparray_s"
-edit = "dummy_unit"
+edit = "dummy_piece"
+side = "lower"
 says = "dummy edge broken, no dummy below"
 
-# The cuts from the top metal down to the plate in the ties of that strip removed, so its top plate floats
+[[case]]
+name = "cap_dummy_upper_piece_removed"
+cell = "caparray_s"
+edit = "dummy_piece"
+side = "upper"
+says = "dummy edge broken, no dummy above"
+
+[[case]]
+name = "cap_dummy_left_piece_removed"
+cell = "caparray_m"
+edit = "dummy_piece"
+side = "left"
+says = "dummy edge broken, no dummy left"
+
+[[case]]
+name = "cap_dummy_right_piece_removed"
+cell = "caparray_s"
+edit = "dummy_piece"
+side = "right"
+says = "dummy edge broken, no dummy right"
+
+# The cuts from the top metal down to the plate in the ties of the lower strip removed, so its top plate floats
 [[case]]
 name = "cap_dummy_edge_tie_cut"
 cell = "caparray_s"
@@ -106,3 +129,41 @@ name = "ota_mark_off_every_row"
 cell = "ota1"
 edit = "mark_off_row"
 says = "does not exist"
+
+# The OTA's own ring, around every instance
+[[case]]
+name = "ota_ring_gap"
+cell = "ota1"
+edit = "ring_gap"
+says = "ota1: guard ring open in {tap}"
+
+# The ring of the Miller array inside the OTA, cut across its bottom side through every layer, through the
+# tap alone or through the ring's last metal alone, 100 to 800 nm wide, and with that whole side taken away
+[[case]]
+name = "miller_ring_gap_every_layer"
+cell = "ota1"
+edit = "miller_ring_gap"
+width = 800
+says = "guard ring open in {tap} around the instance"
+
+[[case]]
+name = "miller_ring_gap_tap_only"
+cell = "ota2"
+edit = "miller_ring_gap"
+width = 100
+layers = "tap"
+says = "guard ring open in {tap} around the instance"
+
+[[case]]
+name = "miller_ring_metal_cut"
+cell = "ota1"
+edit = "miller_ring_gap"
+width = 400
+layers = "metal"
+says = "ota1: guard ring open in {metal}"
+
+[[case]]
+name = "miller_ring_side_removed"
+cell = "ota1"
+edit = "miller_ring_side"
+says = "guard ring open in {tap} around the instance"

@@ -22,11 +22,11 @@ Two commands do all the set-up.
 | command | what it does |
 |---|---|
 | `make` | creates `.venv/`, installs the package, sizes the modulator on both kits into `build/KIT/sizing.json`, then builds every layout, netlist and testbench of both kits from source (today the primitives and the two OTAs) into `build/KIT/gds/`, `build/KIT/netlist/`, `build/KIT/bench/` and `build/KIT/report/layout.md` |
-| `make check` | runs `make`, then pytest, then the layout check on every built cell of both kits, then the kit's KLayout LVS on every SG13G2 cell, then `signoff run` on every configuration under `signoff/`, and prints `signoff/pending` |
+| `make check` | runs `make`, then pytest on every core (pytest-xdist, one thread a worker), then the layout check on every built cell of both kits, then the kit's KLayout LVS on every SG13G2 cell, then `signoff run` on every configuration under `signoff/`, and prints `signoff/pending` |
 
 Each signoff log is kept in `build/signoff-NAME.txt`. The last line of a run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` accepts it so that work in progress can land. Any other verdict, or a non-zero exit, makes `make check` fail after every configuration has been run.
 
-`make clean` removes `build/`.
+The sizing and the build are file targets with their sources as prerequisites, so a second `make` does nothing until a source changes. `make clean` removes `build/`.
 
 ## Primitives and what is signed off
 
@@ -140,7 +140,7 @@ Extraction cannot see a guard ring with a gap or a row without its dummies, so `
 
     python -m giaprimlib.verify.check KIT GDS...
 
-It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*`, `switchquad_*` or `ota*` a ring. In a block, only the rows marked by the text "matched" on the kit's text layer need their dummies, and a mark that lies on no row is a fault. A block (today a cell named `ota*`) must reach a utilization of 0.6, read from its instance outlines and its ring, and each outline must be exactly the extent of the shapes that lie inside it. In a cap array every unit must face a MIM of the dummy edge on each of its four sides, along its whole edge, and every MIM of another size than the unit must have both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
+It reads each GDS alone, with the kit's layer map. A ring must be closed in its tap and in every first-metal layer, have contacts and be on one net. Every ring of a cell is checked, its own and those that its instances bring: an instance whose outline has the tap within 1 um of it along more than half of at least three sides carries a ring of its own, and a closed ring must lie inside that outline. The outermost gate at each end of every row of fingers must be on a tap's net, with the same net on both of its sides. A diff pair, mirror or switch quad cell must hold a row, and a cell named `*_ring`, `guardring_*`, `caparray_*`, `resarray_*`, `switchquad_*` or `ota*` a ring. In a block, only the rows marked by the text "matched" on the kit's text layer need their dummies, and a mark that lies on no row is a fault. A block (today a cell named `ota*`) must reach a utilization of 0.6, read from its instance outlines and its ring, and each outline must be exactly the extent of the shapes that lie inside it. In a cap array every unit must face a MIM of the dummy edge on each of its four sides, along its whole edge, and every MIM of another size than the unit must have both plates on the guard ring's net. The command prints one line per cell and exits with 1 on any fault or unreadable file and with 2 on an unknown kit.
 
 ## LVS
 
@@ -148,7 +148,7 @@ Two LVS tools judge the cells. signoff's LVS (Magic extraction and netgen) judge
 
     python -m giaprimlib.verify.klayout_lvs sg13g2 build/sg13g2
 
-The deck reads MOS devices as M elements, while the ngspice schematics call the PSP models as subcircuits, so every SG13G2 cell also gets a CDL view, `build/sg13g2/netlist/CELL.cdl`, rendered from the same template as its schematic. The view gives MOS devices as M, rhigh as R with the substrate as its third terminal and cap_cmim as C. It leaves out a dummy whose terminals all share one net, because the deck's extractor reports no such device, in the same way that signoff drops shorted dummies. The step runs the deck with `$PYTHON_EXE`, in a folder of its own per cell under `build/sg13g2/klayout-lvs/`, prints one line per cell, and exits with 1 when a cell does not match, the deck cannot run, its summary cannot be read, or a view, the deck or the klayout module is missing. The lone guard rings hold no device, so neither tool can compare them, and the step says so on a line each.
+The deck reads MOS devices as M elements, while the ngspice schematics call the PSP models as subcircuits, so every SG13G2 cell also gets a CDL view, `build/sg13g2/netlist/CELL.cdl`, rendered from the same template as its schematic. The view gives MOS devices as M, rhigh as R with the substrate as its third terminal and cap_cmim as C. It leaves out a dummy whose terminals all share one net, because the deck's extractor reports no such device, in the same way that signoff drops shorted dummies. The step runs the deck with `$PYTHON_EXE`, in a folder of its own per cell under `build/sg13g2/klayout-lvs/`, prints one line per cell, and exits with 1 when a cell does not match, the deck cannot run or exits non-zero, its summary cannot be read, or a view, the deck or the klayout module is missing. A signed-off cell of the kit without a GDS in the folder fails as well, and so does a folder that holds no signed-off cell. The lone guard rings hold no device, so neither tool can compare them, and the step says so on a line each.
 
 ## Sizing and the behavioural model
 
