@@ -274,7 +274,7 @@ def test_study_difference_is_the_fitted_loop_less_the_ideal(study_run):
     for entry in study["results"]:
         expected = entry["expected_worst"] - ideal[entry["dac2"]]
         print(f"  {entry['label']}, {entry['dac2']}: {entry['expected_worst']:.2f} dB, difference "
-              f"{entry['difference']:+.2f} dB against {expected:+.2f} dB by hand")
+              f"{entry['difference']:+.2f} dB against {expected:+.2f} dB from the two worsts")
         assert entry["difference"] == pytest.approx(expected, abs=1e-9)
 
     # OTAs of 58 to 70 dB gain must cost SQNR at the sized weight
