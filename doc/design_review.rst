@@ -340,7 +340,7 @@ A second audit of main at a613fd2 planted its bugs the same way. Each row gives 
    * - ``make check`` sized and built three times, because ``layout-check`` and ``klayout-lvs`` depended on the phony ``all``, and pytest ran on one core.
      - Minor
      - The sizing and the build are file targets with their sources as prerequisites, and pytest runs on every core through pytest-xdist.
-     - A second ``make`` does nothing, and the times of ``.ci/run`` in the closing note of that change.
+     - A second ``make`` does nothing. ``.ci/run`` on a clean clone, one run at a time on one 8-core machine, took 10 min 52 s of wall time for 14.0 CPU minutes on all cores and 11 min 04 s for 13.5 on two (``taskset -c 0,1``) before the change (9da2a0b), and 5 min 27 s for 13.9 and 6 min 25 s for 10.4 after it (2d0df3b).
    * - The layout check and the KLayout LVS run imported the cell catalogue above them.
      - Minor
      - Both moved into ``giaprimlib/verify/``.
