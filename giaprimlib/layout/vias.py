@@ -5,6 +5,12 @@ import math
 from giaprimlib.kits.base import rect, snap_up
 
 
+def cut_pad(kit, layer, size, enclosure):
+    """Half the square pad that a cut of a size puts on a metal with its enclosure, its width and its area."""
+    width, _, area = kit.metal_rules(layer)
+    return max(size // 2 + enclosure, width // 2, snap_up(math.ceil(math.sqrt(area) / 2), kit.mfg_grid))
+
+
 def via_cut(kit, first, second, x, y, shapes, pads=True, bare=None):
     """A cut between two metals centred at (x, y), with square pads on both but the bare one."""
     stack = kit.metal_stack
@@ -16,8 +22,7 @@ def via_cut(kit, first, second, x, y, shapes, pads=True, bare=None):
         for layer, enclosure in ((lower, below), (upper, above)):
             if layer == bare:
                 continue
-            width, _, area = kit.metal_rules(layer)
-            reach = max(half + enclosure, width // 2, snap_up(math.ceil(math.sqrt(area) / 2), kit.mfg_grid))
+            reach = cut_pad(kit, layer, size, enclosure)
             shapes.append(rect(layer, x - reach, y - reach, x + reach, y + reach))
 
 
@@ -29,20 +34,18 @@ def stack_reach(kit, top, bottom):
     for index in range(low, high):
         _, size, _, below, above = kit.cut_rules(stack[index], stack[index + 1])
         for layer, enclosure in ((stack[index], below), (stack[index + 1], above)):
-            width, _, area = kit.metal_rules(layer)
-            reach = max(reach, size // 2 + enclosure, width // 2, snap_up(math.ceil(math.sqrt(area) / 2), kit.mfg_grid))
+            reach = max(reach, cut_pad(kit, layer, size, enclosure))
     return reach
 
 
 def pad(kit, layer):
     """Half the widest square pad that any cut puts on a metal."""
     stack = kit.metal_stack
-    width, _, area = kit.metal_rules(layer)
-    reach = max(width // 2, snap_up(math.ceil(math.sqrt(area) / 2), kit.mfg_grid))
+    reach = cut_pad(kit, layer, 0, 0)
     for lower, upper in zip(stack, stack[1:]):
         if layer in (lower, upper):
             _, size, _, below, above = kit.cut_rules(lower, upper)
-            reach = max(reach, size // 2 + (below if layer == lower else above))
+            reach = max(reach, cut_pad(kit, layer, size, below if layer == lower else above))
     return reach
 
 
