@@ -13,7 +13,7 @@ CODE := $(shell find giaprimlib -name '*.py' -o -name '*.j2' -o -name '*.json')
 SIZED := build/sky130/sizing.json build/sg13g2/sizing.json
 BUILT := build/.built
 
-.PHONY: all check layout-check klayout-lvs clean kitdata sizing-report model-speed
+.PHONY: all check layout-check klayout-lvs clean kitdata ota-fits sizing-report model-speed
 
 all: $(BUILT)
 
@@ -22,7 +22,7 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install -e .
 	touch $@
 
-$(SIZED) &: $(VENV)/.done $(CODE) design/dsm.yaml $(wildcard signoff/*.limits.toml)
+$(SIZED) &: $(VENV)/.done $(CODE) design/dsm.yaml design/ota_fits.yaml $(wildcard signoff/*.limits.toml)
 	$(PY) -m giaprimlib.sizing --kit sky130 --kit sg13g2 --out build
 
 $(BUILT): $(SIZED) $(CODE) $(wildcard benches/*)
@@ -48,6 +48,10 @@ klayout-lvs: $(BUILT)
 kitdata: $(VENV)/.done
 	$(PY) -m giaprimlib.sizing.kitdata sky130
 	$(PY) -m giaprimlib.sizing.kitdata sg13g2
+
+# Two-pole fits of the extracted OTAs from the last signoff runs, for the sizing
+ota-fits: $(VENV)/.done
+	$(PY) scripts/ota_fit.py --fit-only --fits design/ota_fits.yaml
 
 sizing-report: $(VENV)/.done
 	$(PY) -m giaprimlib.sizing.report --out doc/sizing.rst --json build

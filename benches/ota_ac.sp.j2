@@ -1,10 +1,12 @@
 {{ cell }} open-loop differential response, common-mode loop, input noise, supply current and saturation margins at VCM
 {% include "ota_dut.sp.j2" %}
 
-* outputs start at VCM
-* Without it the SKY130 ota2 at ff, 85 C and 1.98 V settles at a false operating point, with the supply
-* current reversed and the outputs past the rails. The swing bench settles wrongly with it, so it is here.
+* outputs start at VCM, and the first Newton pass is skipped
+* Without the nodeset the SKY130 ota2 at ff, 85 C and 1.98 V settles at a false operating point, with the supply
+* current reversed and the outputs past the rails. With it but without noopiter, the SKY130 ota2 drawn for a C2 of
+* 0.57 pF does the same at tt.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.option noopiter
 
 * VCM pin, driven for the common-mode loop
 Vcmin vcmin vcm dc 0 ac 0

@@ -7,6 +7,9 @@ Lcmread cmread cmreadf 1e12
 Rcmread cmreadf 0 1 noisy=0
 Bcmservo vcmin 0 v = v(vcm) + 0.1 * tanh((v(vcm) - v(cmreadf)) * 1e4)
 
+* Start the operating point at the held outputs, because the servos also admit a state with both outputs past the rails
+.nodeset v(outp)={vdd - 0.15} v(outn)=0.15
+
 .control
 set wr_singlescale
 set wr_vecnames

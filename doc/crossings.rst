@@ -112,20 +112,25 @@ The three corners with both supply limits and both temperature ends:
      - 62.5 to 69.4, met
      - 18.4 to 26.5, met
    * - SKY130 ota2
-     - 69.1 to 74.1, met
-     - 7.81 to 14.45, met
-     - 65.1 to 68.4, met
-     - 23.6 to 34.4, met
+     - 70.5 to 75.4, met
+     - 7.85 to 13.25, met
+     - 67.9 to 72.6, met
+     - 29.2 to 42.2, met
+   * - SKY130 ota2 at ss, -40 C, 1.98 V
+     - no value, false operating point
+     - no value
+     - no value
+     - no value
    * - SG13G2 ota1
      - 53.7 to 63.4, missed everywhere
      - 2.42 to 4.94, missed at ff, 85 C, 1.08 V
      - 62.1 to 73.3, met
      - 23.0 to 36.9, missed at ss, -40 C, 1.32 V
    * - SG13G2 ota2
-     - 55.8 to 64.4, missed at 85 C
-     - 6.93 to 13.23, missed at ff, 85 C, 1.08 V
-     - 63.2 to 69.9, met
-     - 37.4 to 60.4, missed at ss, -40 C, 1.32 V
+     - 55.2 to 64.1, missed at 85 C
+     - 6.91 to 13.91, missed at 85 C, worst at ff and 1.08 V
+     - 63.3 to 69.1, met
+     - 32.8 to 52.3, missed at ss, -40 C, 1.32 V
 
 ss with the highest RC and ff with the lowest, at both supply limits and both temperature ends:
 
@@ -143,20 +148,22 @@ ss with the highest RC and ff with the lowest, at both supply limits and both te
      - 56.9 to 75.6, missed at ff, 85 C, 1.62 V
      - 18.4 to 26.4, met
    * - SKY130 ota2
-     - 68.4 to 75.1, met
-     - 7.99 to 13.95, met
-     - 59.3 to 74.9, missed at ff, -40 C, 1.98 V
-     - 23.6 to 34.4, met
+     - 69.8 to 76.3, met
+     - 7.84 to 14.10, met
+     - 62.4 to 79.8, met
+     - 29.2 to 42.8, met
    * - SG13G2 ota1
      - 53.9 to 62.7, missed everywhere
      - 2.47 to 5.57, missed at ss, 85 C, 1.08 V
      - 57.6 to 77.2, missed at ff, 85 C, 1.08 V
      - 23.0 to 36.8, missed at ss, -40 C, 1.32 V
    * - SG13G2 ota2
-     - 56.2 to 63.7, missed at 85 C
-     - 6.84 to 13.73, missed at ss, 85 C, 1.08 V
-     - 59.0 to 76.5, missed at ff, 85 C, 1.08 V
-     - 37.5 to 60.4, missed at ss, -40 C, 1.32 V
+     - 55.4 to 63.4, missed at 85 C
+     - 6.84 to 14.89, missed at 85 C, worst at ss and 1.08 V
+     - 59.0 to 73.1, missed at ff, 85 C, 1.08 V
+     - 32.8 to 52.2, missed at ss, -40 C, 1.32 V
+
+The ota2 rows are of the OTA2s drawn again by the sizing with the fitted OTAs (Modulator sizing), with C2 at 0.57 pF on SKY130 and 1.18 pF on SG13G2, run again in the same way at the commit that made that sizing. The SKY130 ota2, whose output stage is now designed for 22 MHz, meets every row where it settles, including the phase margin at ff with the lowest RC, which read 59.3 degrees before. At ss, -40 C and 1.98 V its ac bench settles at a false operating point (supply current reversed, output common mode at 2.13 V), and the bench's check refuses to read the figures there, so that crossing gives no value. The ota1 rows are unchanged, because neither OTA1 was drawn again.
 
 The first OTA layouts (a613fd2) gave the same rows met and missed at every crossing. The placed OTAs carry less wiring capacitance, so every phase margin at ff with the lowest RC rose, by 0.9 to 2.6 degrees, though none reaches 60.
 

@@ -299,6 +299,8 @@ The cost is measured by ``scripts/block_cost.py KIT CELL``, which runs the extra
      - 0.674
      - +17%
 
+The sizing with the fitted OTAs drew both OTA2s again for their smaller C2 (section Two-pole fit and the loop). The SKY130 ota2 is now 2,153 um2 at a utilization of 0.629, with 30 MOS of 58 devices and 0.550 ms a point, and the SG13G2 ota2 3,544 um2 at 0.710, with 32 MOS of 72 devices and 0.710 ms a point, each from one run of ``scripts/block_cost.py`` at the commit that brought in the fitted OTAs. The tables above are of the OTA2s before that change, and the OTA1s are unchanged.
+
 The placed OTAs carry about a fifth less wiring capacitance but 20 to 31% more parasitic capacitors, because branches now pass over parts and couple to the rails under them, and each capacitor is one more element at every time point. The cost of the extracted modulator rises with them, and the loop issue's cost table must be measured on these cells. The SG13G2 ota2 is two devices over its budget, because its output sinks need two fingers under the 10 um limit.
 
 Two-pole fit and the loop
@@ -361,7 +363,9 @@ Five of the twelve fits are poor (over 10 %), because the extracted response has
      - -1.79 / -0.48
      - -1.07 / -0.50
 
-With DAC2 re-tuned (to 1.8 to 2.0 c) the fitted OTAs keep the expected worst of ten within 0.5 dB of the ideal loop at every corner except SKY130 at ss_hot_rcmin, where they lose 0.88 dB. At the sized weight of 1.5 c they lose about 1 dB on SKY130 and up to 1.9 dB on SG13G2. The sizing has not yet been run again with the re-tuned weight, so the modulator sizing document still uses single-pole OTAs in its tables and DAC2 at 1.5 c. Both cases are listed in ``signoff/pending``.
+With DAC2 re-tuned (to 1.8 to 2.0 c) the fitted OTAs keep the expected worst of ten within 0.5 dB of the ideal loop at every corner except SKY130 at ss_hot_rcmin, where they lose 0.88 dB. At the sized weight of 1.5 c they lose about 1 dB on SKY130 and up to 1.9 dB on SG13G2.
+
+The sizing now runs the loop with these fits. ``make ota-fits`` writes each corner's fit to ``design/ota_fits.yaml`` from the last signoff runs, and the sizing judges the loop by the worst of fifty starts with them (Modulator sizing, section Worst of fifty starts). The fits name the OTAs that they came from, so a sizing that redraws an OTA is caught. Moving DAC2 to 24/13 c and the noise zero to 13 kHz raised c, which makes C2 smaller, so OTA2 was drawn again on both kits. C2 is now 0.57 pF on SKY130 and 1.18 pF on SG13G2, against 0.63 and 1.36 pF before. The SKY130 OTA2's design frequency of its output stage went from 16 to 22 MHz, because at an intermediate sizing with C2 of 0.44 pF its output current fell and its phase margin at ff_cold_rcmax fell to 57.8 degrees. The fit table above is of the OTAs before that change.
 
 OTA2's bandwidth was chosen with the same model before layout (``scripts/ota_bandwidth.py``): with DAC2 re-tuned, the expected worst of ten stays within 0.5 dB of the ideal loop from an OTA2 unity-gain frequency of about 7.5 to 10 MHz on, so the row asks for 7.5 MHz rather than the 20 MHz first planned.
 

@@ -14,6 +14,7 @@ from giaprimlib import DesignError
 from giaprimlib.behavioural.ota import TwoPole
 from giaprimlib.behavioural.study import peaks, sqnr_over_starts, starting_states
 from giaprimlib.sizing import description as blocks
+from giaprimlib.sizing import fitted
 from giaprimlib.sizing.design import real_loop, size
 from giaprimlib.sizing.loopgain import moving_average
 
@@ -34,7 +35,7 @@ PEAK_CYCLES = 16384
 
 
 def sized_loop(kit, build=BUILD, resize=False, description=None):
-    """The kit's sized loop with its single-pole OTAs, and the sizing result it came from."""
+    """The kit's sized loop with its OTAs fitted at tt, and the sizing result it came from."""
     description = description or blocks.load()
     blocks.kit_entries(description, kit)
     if resize:
@@ -49,7 +50,8 @@ def sized_loop(kit, build=BUILD, resize=False, description=None):
         except json.JSONDecodeError as error:
             raise DesignError(f"{path} is not valid JSON: {error}") from None
     parts = {**result["loop"], **result["components"]}
-    return real_loop(parts, description["loop"], 1 / description["clock_hz"]), result
+    models, _ = fitted.load(kit)
+    return real_loop(parts, description["loop"], models["tt"]), result
 
 
 def two_pole(gain_db, unity_hz):

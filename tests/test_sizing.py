@@ -8,9 +8,9 @@ import pytest
 
 from giaprimlib import DesignError
 from giaprimlib.behavioural.loop import Loop
-from giaprimlib.behavioural.study import starting_states
+from giaprimlib.behavioural.study import sqnr_over_starts, starting_states
 from giaprimlib.sizing import description as blocks
-from giaprimlib.sizing import loopgain, noise, trim
+from giaprimlib.sizing import fitted, loopgain, noise, trim
 from giaprimlib.sizing.design import real_loop
 from giaprimlib.sizing.report import budgets, code_step
 from giaprimlib.sizing.passives import Passives
@@ -243,7 +243,7 @@ def test_description_refuses_a_kit_and_a_missing_entry(tmp_path):
     with pytest.raises(DesignError, match="kits.sky130.r1_ohm is missing"):
         blocks.kit_entries(blocks.load(missing), "sky130")
     negative = tmp_path / "negative.yaml"
-    negative.write_text(text.replace("dac2_fraction: 0.125", "dac2_fraction: -0.125", 1))
+    negative.write_text(text.replace('dac2_fraction: "2/13"', 'dac2_fraction: "-2/13"', 1))
     with pytest.raises(DesignError, match="dac2_fraction must be a positive number"):
         blocks.kit_entries(blocks.load(negative), "sky130")
     garbled = tmp_path / "garbled.yaml"
@@ -264,10 +264,15 @@ def test_sized_design_meets_its_own_rules(sized, kit):
 
     # Coefficients against the components, a second calculation
     period = 1 / 2.56e6
+    loop_entries = blocks.load()["loop"]
     assert loop["k1"] == pytest.approx(period / (entries["r1_ohm"] * parts["c1_f"]))
     assert loop["k2"] == pytest.approx(period / (parts["r2_ohm"] * parts["c2_f"]))
-    assert loop["dac2"] == pytest.approx(1.5 * loop["c"])
-    assert loop["zero_hz"] == pytest.approx(12e3, rel=0.03)
+    assert loop["dac2"] == pytest.approx(loop_entries["dac2_over_c"] * loop["c"])
+    assert loop["zero_hz"] == pytest.approx(loop_entries["zero_hz"], rel=0.03)
+
+    # DAC2's current against its weight: I2 R2 / (I1 R1) = dac2 / k2, since DAC1's weight is k1
+    current_ratio = parts["dac2_current_a"] / parts["dac1_current_a"]
+    assert current_ratio * parts["r2_ohm"] / entries["r1_ohm"] == pytest.approx(loop["dac2"] / loop["k2"])
 
     # Budgets and bounds
     assert parts["t_arm_units"] >= 8 * parts["r1_units"]
@@ -308,7 +313,8 @@ def test_retrim_interval_meets_the_window(sized, kit):
 def one_step_at_the_highest_gain(result):
     description = blocks.load()
     trim_result = result["trim"]
-    loop = real_loop({**result["loop"], **result["components"]}, description["loop"], 1 / description["clock_hz"])
+    models, _ = fitted.load(result["kit"])
+    loop = real_loop({**result["loop"], **result["components"]}, description["loop"], models["ss_hot_rcmin"])
     starts = starting_states(loop, count=10, seed=description["loop"]["start_seed"])
     array = trim.Array(trim_result["bits"], trim_result["fixed_units"], trim_result["unit"])
     code = int(trim_result["bench"]["ss_hot_rcmin"]["run_code"])
@@ -319,8 +325,7 @@ def one_step_at_the_highest_gain(result):
     return outcome
 
 
-@pytest.mark.parametrize("kit", [pytest.param("sky130"), pytest.param("sg13g2", marks=pytest.mark.xfail(
-    strict=True, raises=AssertionError, reason="listed miss: one step at the highest loop gain lowers the median SQNR by 1.4 dB"))])
+@pytest.mark.parametrize("kit", KITS)
 def test_one_step_at_the_highest_loop_gain(sized, kit):
     outcome = one_step_at_the_highest_gain(sized[kit])
     allowed = sized[kit]["inputs"]["allowed_fs"]
@@ -328,3 +333,140 @@ def test_one_step_at_the_highest_loop_gain(sized, kit):
           f"one step peak {outcome['stepped'][0]:.3f} FS, median {outcome['stepped'][1]:.1f} dB")
     assert outcome["stepped"][0] < allowed
     assert abs(outcome["stepped"][1] - outcome["held"][1]) < 1.0
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_worst_of_fifty_reaches_the_requirement(sized, kit):
+    result = sized[kit]
+    judged = result["judged"]
+    print(f"{kit}: worst of {judged['starts']} starts, thermal sum {judged['thermal_db']:.1f} dB at "
+          f"{judged['temp_c']} C, against {judged['least_db']} dB")
+    for corner, expected in result["expected"].items():
+        print(f"  {corner}: median {expected['sqnr_median']:.2f}, worst of ten {expected['sqnr_worst_ten']:.2f}, "
+              f"worst of fifty {expected['sqnr_worst']:.2f} dB SQNR, {expected['sndr_judged']:.2f} dB SNDR")
+
+        # The judged SNDR again from the worst SQNR and the hot sum
+        assert expected["sndr_judged"] == pytest.approx(noise.sndr_db(expected["sqnr_worst"], judged["thermal_db"]))
+        assert expected["sqnr_worst"] <= expected["sqnr_worst_ten"] <= expected["sqnr_median"]
+    assert judged["starts"] == 50
+    assert judged["meets"] == (judged["fits_current"] and all(expected["meets"] for expected in result["expected"].values()))
+    assert all(expected["sndr_judged"] >= 68.5 for expected in result["expected"].values())
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_fits_are_of_the_drawn_otas(sized, kit):
+    fits = sized[kit]["fits"]
+    print(f"{kit}: fitted {fits['fitted']}, sized {fits['sized']}")
+    assert fits["current"], ("the OTA fits are of other OTAs than this sizing draws: build, run signoff on both dsm "
+                             "configurations and write the fits again with scripts/ota_fit.py --fits")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_integrator2_bits_are_the_fewest_that_keep_the_requirement(sized, kit):
+    trim_result = sized[kit]["trim"]
+    rows = trim_result["integrator2"]
+    for row in rows:
+        print(f"{kit}: {row['bits']} bits, rounding {100 * row['rounding']:.2f} %, worst SNDR "
+              f"{min(row['sndr_judged'].values()):.2f} dB, {'meets' if row['meets'] else 'misses'}")
+    assert [row["bits"] for row in rows] == sorted((row["bits"] for row in rows), reverse=True)
+    assert rows[0]["bits"] == trim_result["bits"] and rows[0]["rounding"] == 0
+
+    # Fewest bits from which every larger count keeps the requirement
+    fewest = None
+    for row in rows:
+        if not all(value >= 68.5 for value in row["sndr_judged"].values()):
+            break
+        fewest = row["bits"]
+    assert trim_result["integrator2_bits"] == fewest
+
+
+def test_c_grid_rounds_down_and_refuses_less_than_a_step():
+    from giaprimlib.sizing.design import on_grid
+    print("0.135, 0.13499 and 0.1399 on a 0.005 grid, and 0.004 under one step")
+    assert on_grid(0.135, 0.005) == pytest.approx(0.135)
+    assert on_grid(0.13499, 0.005) == pytest.approx(0.130)
+    assert on_grid(0.1399, 0.005) == pytest.approx(0.135)
+    with pytest.raises(DesignError, match="under one step"):
+        on_grid(0.004, 0.005)
+
+
+@pytest.mark.parametrize("value, expected", [("2/13", 2 / 13), ("24/13", 24 / 13), (0.125, 0.125), ("1.5", 1.5)])
+def test_ratio_entries_read_as_fractions(value, expected):
+    print(f"{value!r} read as {blocks.ratio(value, 'loop.dac2_over_c')}")
+    assert blocks.ratio(value, "loop.dac2_over_c") == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("value", ["2/0", "two thirds", "1/"])
+def test_garbled_ratio_entry_fails_plainly(value):
+    with pytest.raises(DesignError, match="not a number or a fraction"):
+        blocks.ratio(value, "kits.nokit.dac2_fraction")
+
+
+def thermal_at_resistor_corner(result, kit, corner, temp):
+    """The noise sum with every resistor at its corner and the DAC currents following VREF / R_REF."""
+    from giaprimlib.sizing.design import noise_values
+    description = blocks.load()
+    entries = blocks.kit_entries(description, kit)
+    values = noise_values(entries, {**result["loop"], **result["components"]}, result["inputs"]["full_scale_v"],
+                          description["band_hz"], 1 / description["clock_hz"])
+    passives = Passives.load(kit)
+    factor = passives.resistance(corner, temp) / passives.resistance("typ", 27.0)
+    for key in ("r1", "r2", "t_series", "t_arm", "t_shunt"):
+        values[key] *= factor
+    for key in ("dac1_current", "dac2_current"):
+        values[key] /= factor
+    return factor, noise.budget(values, temp)["sum"]
+
+
+@pytest.mark.parametrize("kit", [pytest.param("sky130"), pytest.param("sg13g2", marks=pytest.mark.xfail(
+    strict=True, raises=AssertionError, reason="listed miss: with the resistors at rcmax the SG13G2 thermal and "
+                                                "distortion sum reads -77.73 dB at 27 C"))])
+def test_thermal_sum_at_every_resistor_corner(sized, kit):
+    entries = blocks.kit_entries(blocks.load(), kit)
+    sums = {}
+    for corner in ("typ", "rcmin", "rcmax"):
+        factor, sums[corner] = thermal_at_resistor_corner(sized[kit], kit, corner, 27.0)
+        print(f"{kit} {corner}: resistors at {factor:.3f} of typical, sum {sums[corner]:.2f} dB at 27 C")
+    assert sums["typ"] == pytest.approx(sized[kit]["noise"]["27"]["sum"], abs=1e-9)
+    assert max(sums.values()) <= entries["thermal_limit_db"]
+
+
+def judged_at(result, kit, corner, gain):
+    description = blocks.load()
+    models, _ = fitted.load(kit)
+    parts = {**result["loop"], **result["components"]}
+    starts = fitted.fifty(real_loop(parts, description["loop"], models["tt"]), description["loop"])
+    values = sqnr_over_starts(real_loop(parts, description["loop"], models[corner]), [gain], starts)[0]
+    return noise.sndr_db(fitted.worst(values), result["judged"]["thermal_db"])
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_worst_of_fifty_at_the_loop_gain_bounds(sized, kit):
+    result = sized[kit]
+    trim_result = result["trim"]
+    figures = {}
+    for label, corner, gain in (("lowest", "ff_cold_rcmax", trim_result["gain_low"]),
+                                ("highest", "ss_hot_rcmin", trim_result["gain_high"])):
+        figures[label] = judged_at(result, kit, corner, gain)
+        print(f"{kit}: {label} loop gain {gain:.3f} with the {corner} fits, judged SNDR {figures[label]:.2f} dB")
+
+    # The bench's own loop gain again, a second calculation of the sizing's figure
+    bench = trim_result["bench"]["tt"]["gain"]
+    assert judged_at(result, kit, "tt", bench) == pytest.approx(result["expected"]["tt"]["sndr_judged"], abs=1e-9)
+    assert min(figures.values()) >= 68.5
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_ota_needs_follow_the_fits(sized, kit):
+    models, _ = fitted.load(kit)
+    errors = fitted.errors(kit)
+    needs = sized[kit]["ota_needs"]
+    for name in fitted.OTAS:
+        corners = needs[name]["corners"]
+        print(f"{kit} {name}: least unity-gain frequency {needs[name]['unity_hz'] / 1e6:.2f} MHz at "
+              f"{needs[name]['corner']}, poor fits at {[corner for corner in corners if corners[corner]['poor']]}")
+        for corner, entry in corners.items():
+            assert entry["unity_hz"] == pytest.approx(models[corner][name].unity_hz)
+            assert entry["phase_deg"] == pytest.approx(models[corner][name].phase_margin_deg)
+            assert entry["poor"] == (errors[corner][name] > 0.10)
+        assert needs[name]["unity_hz"] == min(entry["unity_hz"] for entry in corners.values())

@@ -12,6 +12,7 @@ from scipy.optimize import brentq
 
 from giaprimlib import DesignError
 from giaprimlib.behavioural.loop import CLOCK_HZ, Loop, propagators, simulate, state_matrices
+from giaprimlib.sizing import description as blocks
 from giaprimlib.behavioural.ota import TwoPole, fit
 from giaprimlib.behavioural.study import starting_states
 
@@ -300,14 +301,15 @@ def test_study_refuses_a_missing_sizing(tmp_path):
 
 def test_small_study_runs_on_the_sized_loop():
     bandwidth = load_script()
-    print("OTA2 at 20 MHz on the sized SKY130 loop, DAC2 at 1.4, 1.5 and 1.6 c, two sets of ten")
-    study = bandwidth.study_kit("sky130", frequencies=(20e6,), ratios=np.array([1.4, 1.5, 1.6]), sets=2,
-                                smoothing=1)
+    sized = blocks.load()["loop"]["dac2_over_c"]
+    ratios = np.array([sized - 0.1, sized, sized + 0.1])
+    print(f"OTA2 at 20 MHz on the sized SKY130 loop, DAC2 at {ratios} c, two sets of ten")
+    study = bandwidth.study_kit("sky130", frequencies=(20e6,), ratios=ratios, sets=2, smoothing=1)
     print(bandwidth.report(study))
     labels = [row["label"] for row in study["rows"]]
     assert labels == ["ideal OTAs", "ideal OTAs, sized DAC2", "OTA2 ideal", "OTA2 at 20 MHz"]
     assert study["rows"][0]["difference"] == 0.0
-    assert study["rows"][1]["ratio"] == pytest.approx(1.5)
-    assert all(row["ratio"] in (1.4, 1.5, 1.6) for row in study["rows"])
+    assert study["rows"][1]["ratio"] == pytest.approx(sized)
+    assert all(row["ratio"] in ratios for row in study["rows"])
     assert all(np.isfinite(row["expected_worst"]) and row["expected_worst"] > 40 for row in study["rows"])
     assert study["least_hz"] in (None, 20e6)

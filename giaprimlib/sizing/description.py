@@ -1,6 +1,7 @@
 # Block description and locked limits
 
 import tomllib
+from fractions import Fraction
 from pathlib import Path
 
 import yaml
@@ -13,9 +14,9 @@ DESCRIPTION = ROOT / "design" / "dsm.yaml"
 KIT_ENTRIES = ("limits", "full_scale_v", "vref_v", "r1_ohm", "r1_units", "arm_over_r1", "dac2_fraction",
                "dac_gm_over_id", "ota1_density_v", "ota2_density_v", "trim_comparator_offset_v", "distortion_db",
                "thermal_limit_db")
-LOOP_ENTRIES = ("zero_hz", "dac2_over_c", "swing_use", "sqnr_window_db", "starts", "start_seed", "delay_fraction",
-                "ota1", "ota2")
-TRIM_ENTRIES = ("bits", "margin", "every_periods", "replica_mismatch", "retrim_step_k")
+LOOP_ENTRIES = ("zero_hz", "dac2_over_c", "swing_use", "sqnr_window_db", "starts", "start_seed", "more_starts",
+                "more_seed", "tuning_seed", "least_sndr_db", "judge_temp_c", "delay_fraction", "c_grid")
+TRIM_ENTRIES = ("bits", "margin", "every_periods", "replica_mismatch", "retrim_step_k", "integrator2_bits")
 POSITIVE = ("full_scale_v", "vref_v", "r1_ohm", "r1_units", "arm_over_r1", "dac2_fraction", "dac_gm_over_id",
             "ota1_density_v", "ota2_density_v", "trim_comparator_offset_v")
 
@@ -37,7 +38,22 @@ def load(path=DESCRIPTION):
             raise DesignError(f"block description {path} has no '{key}' entry")
     _require(description["loop"], LOOP_ENTRIES, "loop")
     _require(description["trim"], TRIM_ENTRIES, "trim")
+
+    # Ratios may be written as fractions, such as 2/13
+    description["loop"]["dac2_over_c"] = ratio(description["loop"]["dac2_over_c"], "loop.dac2_over_c")
+    for kit, entries in description["kits"].items():
+        if isinstance(entries, dict) and "dac2_fraction" in entries:
+            entries["dac2_fraction"] = ratio(entries["dac2_fraction"], f"kits.{kit}.dac2_fraction")
     return description
+
+
+def ratio(value, where):
+    if isinstance(value, str):
+        try:
+            return float(Fraction(value))
+        except (ValueError, ZeroDivisionError):
+            raise DesignError(f"sizing entry {where} is {value!r}, not a number or a fraction") from None
+    return value
 
 
 def kit_entries(description, kit):

@@ -17,7 +17,9 @@ from giaprimlib.cells import BLOCKS, drawn_density
 from giaprimlib.kits import load_kit
 from giaprimlib.measure.ota import measured_supply
 from giaprimlib.sizing import description as blocks
-from giaprimlib.sizing import loopgain, trim
+from giaprimlib.behavioural.loop import CLOCK_HZ
+from giaprimlib.behavioural.ota import TwoPole
+from giaprimlib.sizing import fitted, loopgain, noise, trim
 from giaprimlib.sizing.__main__ import commit
 from giaprimlib.sizing.design import real_loop, size
 from giaprimlib.sizing.passives import Passives
@@ -39,9 +41,10 @@ def figure(value, digits=1):
     return f"{value:.{digits}f}"
 
 
-def sized_loop(result, description, **changes):
+def sized_loop(result, description, corner="tt", **changes):
     parts = {**result["loop"], **result["components"]}
-    loop = real_loop(parts, description["loop"], 1 / description["clock_hz"])
+    models, _ = fitted.load(result["kit"])
+    loop = real_loop(parts, description["loop"], models[corner])
     return dataclasses.replace(loop, **changes) if changes else loop
 
 
@@ -113,27 +116,84 @@ def study(kit, description, result):
     # OTA and delay costs at nominal loop gain
     print(f"report: {kit} OTA and delay costs")
     many = starting_states(loop, count=40, seed=description["loop"]["start_seed"])
-    period = 1 / description["clock_hz"]
-    ideal = dataclasses.replace(loop, gain1=None, unity1=None, gain2=None, unity2=None, delay=0.0)
+    ideal = dataclasses.replace(loop, ota1=None, ota2=None, delay=0.0)
     costs = []
-    for label, changed in (("ideal OTAs, no delay", ideal), ("as sized", loop),
-                           ("OTA1 at 40 dB", dataclasses.replace(loop, gain1=100.0)),
-                           ("OTA1 at 2.5 MHz", dataclasses.replace(loop, unity1=loop.unity1 / 2)),
-                           ("OTA2 at 5 MHz", dataclasses.replace(loop, unity2=2 * np.pi * 5e6 * period)),
+    for label, changed in (("ideal OTAs, no delay", ideal), ("as sized, OTAs fitted at tt", loop),
+                           ("OTA1 ideal", dataclasses.replace(loop, ota1=None)),
+                           ("OTA1 at half speed", dataclasses.replace(loop, ota1=faster(loop.ota1, 0.5))),
+                           ("OTA2 at half speed", dataclasses.replace(loop, ota2=faster(loop.ota2, 0.5))),
                            ("delay of 4% of T", dataclasses.replace(loop, delay=0.04))):
         values = sqnr_over_starts(changed, [1.0], many)[0]
         costs.append((label, float(np.median(values)), float(values.reshape(4, 10).min(axis=1).mean())))
     tables["costs"] = costs
+
+    # Loop shape and OTA2 against the worst of fifty
+    tables["changes"] = changes(kit, description, result)
     return tables
 
 
+def faster(model, factor):
+    """The same OTA with every pole and zero moved by a factor, its DC gain kept."""
+    return TwoPole(gain=model.gain, pole1_hz=model.pole1_hz * factor, pole2_hz=model.pole2_hz * factor,
+                   zero_hz=None if model.zero_hz is None else model.zero_hz * factor)
+
+
+TUNING_SETS = 12
+DAC2_WEIGHTS = (1.5, 12 / 7, 2.0, 2.4)
+ZEROS_HZ = (12e3, 14e3)
+
+
+def changes(kit, description, result):
+    """Each change of the loop shape or of OTA2, on the judged fifty and on the tuning sets."""
+    entries = description["loop"]
+    models, _ = fitted.load(kit)
+    loops = {corner: sized_loop(result, description, corner) for corner in fitted.CORNERS}
+    judged = fitted.fifty(loops["tt"], entries)
+    count = entries["starts"] + entries["more_starts"]
+    tuning = starting_states(loops["tt"], count=TUNING_SETS * count, seed=entries["tuning_seed"])
+    c = loops["tt"].c
+
+    def zero(loop, hertz):
+        return dataclasses.replace(loop, g=(2 * np.pi * hertz / CLOCK_HZ) ** 2 / loop.k2)
+
+    variants = [("as sized", lambda loop: loop)]
+    variants += [(f"DAC2 at {weight:.2f} c", lambda loop, weight=weight: dataclasses.replace(loop, dac2=weight * c))
+                 for weight in DAC2_WEIGHTS]
+    variants += [(f"zero at {hertz / 1e3:.0f} kHz", lambda loop, hertz=hertz: zero(loop, hertz)) for hertz in ZEROS_HZ]
+    variants += [("zero at 12 kHz, DAC2 at 1.50 c",
+                  lambda loop: dataclasses.replace(zero(loop, 12e3), dac2=1.5 * c)),
+                 ("k1 at 0.9 times", lambda loop: dataclasses.replace(
+                     loop, k1=0.9 * loop.k1, load1=0.9 * loop.weight_load1, g=0.9 * loop.g)),
+                 ("c at 0.9 times", lambda loop: dataclasses.replace(
+                     loop, k2=0.9 * loop.k2, dac2=0.9 * loop.dac2, load2=0.9 * loop.weight_load2)),
+                 ("OTA2 at twice the speed", lambda loop: dataclasses.replace(loop, ota2=faster(loop.ota2, 2.0))),
+                 ("OTA2 at 0.75 times the speed", lambda loop: dataclasses.replace(loop, ota2=faster(loop.ota2, 0.75))),
+                 ("decision delay of 3.6 % of T", lambda loop: dataclasses.replace(loop, delay=0.036))]
+    hot, least = result["judged"]["thermal_db"], result["judged"]["least_db"]
+    rows = []
+    for label, change in variants:
+        print(f"report: {kit} {label}")
+        worst, expected, failing = {}, {}, {}
+        for corner, loop in loops.items():
+            gain = result["trim"]["bench"][corner]["gain"]
+            changed = change(loop)
+            worst[corner] = fitted.worst(sqnr_over_starts(changed, [gain], judged)[0])
+            minima = sqnr_over_starts(changed, [gain], tuning)[0].reshape(TUNING_SETS, count).min(axis=1)
+            expected[corner] = float(minima.mean())
+            failing[corner] = int(sum(not fitted.meets(noise.sndr_db(value, hot), least) for value in minima))
+        rows.append({"label": label, "worst": worst, "expected": expected, "failing": failing})
+    for row in rows:
+        row["effect"] = fitted.effect(row["worst"], rows[0]["worst"])
+    return rows
+
+
 ARCHITECTURE = {
-    "sky130": {"zero_hz": 10e3, "c": "0.15 to 0.2", "k1": 0.3, "c1_pf": 2.6, "trim": "0.75 to 1.35", "step": 2.6,
-               "residual": 3.5, "interval": 50, "tc": -1500, "thermal": -78.7, "sndr_hot": 69.1,
-               "jitter_hot": 68.4},
-    "sg13g2": {"zero_hz": 10e3, "c": "0.15 to 0.2", "k1": 0.3, "c1_pf": 5.2, "trim": "0.6 to 1.7", "step": 5.9,
-               "residual": 5.0, "interval": 30, "tc": -2300, "thermal": -78.1, "sndr_hot": 69.0,
-               "jitter_hot": 68.4},
+    "sky130": {"zero_hz": 12e3, "c": "about 0.1", "k1": 0.3, "c1_pf": 2.6, "trim": "0.64 to 1.54", "step": 4.5,
+               "residual": 3.9, "interval": 5, "tc": -2500, "thermal": -78.7, "sndr_hot": 68.5,
+               "jitter_hot": 68.0},
+    "sg13g2": {"zero_hz": 12e3, "c": "about 0.1", "k1": 0.3, "c1_pf": 5.2, "trim": "0.61 to 1.73", "step": 5.9,
+               "residual": 4.9, "interval": 5, "tc": -2300, "thermal": -78.1, "sndr_hot": 68.5,
+               "jitter_hot": 68.0},
 }
 
 
@@ -142,20 +202,21 @@ def disagreements(kit, result):
     stated = ARCHITECTURE[kit]
     loop, trim_result, parts = result["loop"], result["trim"], result["components"]
     hot = result["expected"]["ss_hot_rcmin"]
-    rows = [("noise zero", f"about {stated['zero_hz'] / 1e3:.0f} kHz", f"{loop['zero_hz'] / 1e3:.2f} kHz"),
+    rows = [("noise zero", f"near {stated['zero_hz'] / 1e3:.0f} kHz", f"{loop['zero_hz'] / 1e3:.2f} kHz"),
+            ("DAC2 weight", "1.5 c", f"{loop['dac2_over_c']:.3f} c"),
             ("c", stated["c"], f"{loop['c']:.3f}"),
             ("k1", f"about {stated['k1']}", f"{loop['k1']:.3f}"),
             ("C1", f"about {stated['c1_pf']} pF", f"{parts['c1_f'] * 1e12:.2f} pF"),
             ("trim range", stated["trim"], f"{trim_result['low']:.3f} to {trim_result['high']:.3f}"),
             ("largest step", f"{stated['step']} %", f"{100 * trim_result['largest_step']:.1f} %"),
-            ("residual after trim", f"within {stated['residual']} %",
+            ("residual after trim", f"{stated['residual']} %",
              f"{100 * trim_result['residual']['total']:.1f} %"),
-            ("re-trim interval", f"about {stated['interval']} K", f"{trim_result['retrim_interval_k']} K"),
+            ("re-trim interval", f"{stated['interval']} K", f"{trim_result['retrim_interval_k']} K"),
             ("resistor temperature coefficient", f"about {stated['tc']} ppm/K",
              f"{trim_result['tc_ppm_per_k']:.0f} ppm/K ({trim_result['drift_source']})"),
             ("thermal and distortion at 27 C", f"about {stated['thermal']} dB", f"{result['noise']['27']['sum']:.1f} dB"),
-            ("SNDR at 85 C, worst start", f"about {stated['sndr_hot']} dB", f"{hot['sndr_worst']:.1f} dB"),
-            ("SNDR with jitter at 85 C, worst start", f"about {stated['jitter_hot']} dB",
+            ("SNDR at 85 C, worst of fifty starts", f"at least {stated['sndr_hot']} dB", f"{hot['sndr_worst']:.1f} dB"),
+            ("SNDR with jitter at 85 C, worst of fifty starts", f"about {stated['jitter_hot']} dB",
              f"{hot['sndr_jitter_worst']:.1f} dB")]
     return rows
 
@@ -175,14 +236,19 @@ def budgets(kit, description, result, measured):
     loop_entries = description["loop"]
     period = 1 / description["clock_hz"]
     inputs = result["inputs"]
+
+    # OTA bandwidths as the judged loop relied on them
+    needs = result["ota_needs"]
     blocks = [
-        ("OTA1", "DC gain", f"over {loop_entries['ota1']['gain_db']} dB"),
+        ("OTA1", "DC gain", f"over {entries['ota1']['gain_db']} dB"),
         ("OTA1", "unity-gain frequency with its integrator load and 31 parked units",
-         f"over {loop_entries['ota1']['unity_hz'] / 1e6:.0f} MHz"),
+         f"at least {needs['ota1']['unity_hz'] / 1e6:.2f} MHz, its fit at {needs['ota1']['corner']}"),
         ("OTA1", "input-referred noise, band average", f"under {entries['ota1_density_v'] * 1e9:.0f} nV/rtHz"),
         ("OTA1, OTA2", "linear output range per side", f"{rows_margin(inputs):.2f} V from either rail at {inputs['vdd_low_v']} V"),
-        ("OTA2", "DC gain", f"over {loop_entries['ota2']['gain_db']} dB"),
-        ("OTA2", "unity-gain frequency with 31 parked units", f"over {loop_entries['ota2']['unity_hz'] / 1e6:.0f} MHz"),
+        ("OTA2", "DC gain", f"over {entries['ota2']['gain_db']} dB"),
+        ("OTA2", "unity-gain frequency with its load and 31 parked units",
+         f"at least {needs['ota2']['unity_hz'] / 1e6:.2f} MHz, its fit at {needs['ota2']['corner']}"),
+        ("OTA2", "supply current", f"{needs['ota2']['supply_a'] * 1e6:.1f} uA as sized"),
         ("OTA2", "input-referred noise, band average", f"under {entries['ota2_density_v'] * 1e9:.0f} nV/rtHz"),
         ("comparator and latch", "decision to latch output at ss_hot_rcmin", "under 5 ns"),
         ("DAC switch drivers", "delay at ss_hot_rcmin", "under 2 ns"),
@@ -254,7 +320,7 @@ def kit_section(kit, description, result, tables, stamp, run, measured):
     rows = [("k1", figure(loop["k1"], 4), f"T/(R1 C1)"),
             ("c = k1 k2", figure(loop["c"], 4), "scales integrator 2 and DAC2 together"),
             ("k2", figure(loop["k2"], 4), "T/(R2 C2)"),
-            ("DAC2 weight", figure(loop["dac2"], 4), f"{description['loop']['dac2_over_c']} c"),
+            ("DAC2 weight", figure(loop["dac2"], 4), f"{loop['dac2_over_c']:.3f} c"),
             ("resonator weight g", f"{loop['g']:.3e}", "T/(R_T C1)"),
             ("noise zero", f"{loop['zero_hz'] / 1e3:.2f} kHz", "after rounding the T network to whole units"),
             ("R unit", f"{parts['r_unit_ohm'] / 1e3:.0f} kOhm", f"{parts['r_unit_length_um']:.2f} um long"),
@@ -304,7 +370,7 @@ def kit_section(kit, description, result, tables, stamp, run, measured):
     lines.append("SQNR\n~~~~\n")
     lines.append("Ten starts (the zero state and nine drawn with seed "
                  f"{description['loop']['start_seed']}), -6 dBFS at 4.375 kHz, 64 settling cycles, "
-                 "sized loop with single-pole OTAs and the decision delay:\n")
+                 "sized loop with the OTAs fitted at tt and the decision delay:\n")
     rows = []
     for record, values in tables["sqnr"].items():
         rows += [(record, f"{factor:.3f}", figure(median), figure(worst)) for factor, median, worst in values]
@@ -313,8 +379,9 @@ def kit_section(kit, description, result, tables, stamp, run, measured):
     lines.append(table(("cycles", "loop gain", "median (dB)", "worst (dB)"), rows))
     rows = [(f"{zero / 1e3:.0f} kHz", f"{low:.3f} to {high:.3f}", figure(at_low), figure(at_one), figure(at_high))
             for zero, low, high, at_low, at_one, at_high in tables["zeros"]]
-    lines.append("Placement of the noise zero: the window in loop gain and the expected worst start (mean over "
-                 "eight sets of ten, smoothed over five grid points) at 0.85, 1 and 1.15:\n")
+    lines.append("Placement of the noise zero on the loop with ideal OTAs and the decision delay: the window in loop "
+                 "gain and the expected worst start (mean over sixteen sets of ten, smoothed over five grid points) at "
+                 "0.85, 1 and 1.15:\n")
     lines.append(table(("zero", "window", "at 0.85 (dB)", "at 1 (dB)", "at 1.15 (dB)"), rows))
     static, static_sqnr, static_peaks = tables["static"]
     rows = [(f"{start} C", f"{end} C", corner, code, f"{gain:.3f}") for start, end, corner, code, gain in static]
@@ -325,12 +392,62 @@ def kit_section(kit, description, result, tables, stamp, run, measured):
     lines.append(table(("static loop gain", "median (dB)", "worst (dB)", "integrator 1 peak (FS)",
                         "integrator 2 peak (FS)"), rows))
 
+    # Worst of fifty starts
+    lines.append("Worst of fifty starts\n~~~~~~~~~~~~~~~~~~~~~\n")
+    judged = result["judged"]
+    loop_entries = description["loop"]
+    lines.append(f"Fifty starts (the ten above and forty drawn with seed {judged['more_seed']}), -6 dBFS at 4.375 kHz, "
+                 "4096 cycles, at each bench's loop gain with the OTAs fitted at that corner. The judged SNDR adds the "
+                 f"sum of thermal noise and distortion at {judged['temp_c']} C ({judged['thermal_db']:.1f} dB) to the "
+                 f"worst of fifty, against the sizing's {judged['least_db']} dB:\n")
+    rows = [(name, f"{expected['gain']:.3f}", figure(expected["sqnr_median"], 2), figure(expected["sqnr_worst_ten"], 2),
+             figure(expected["sqnr_worst"], 2), figure(expected["sndr_judged"], 2),
+             "met" if expected["meets"] else "missed") for name, expected in result["expected"].items()]
+    lines.append(table(("corner", "loop gain", "median (dB)", "worst of ten (dB)", "worst of fifty (dB)",
+                        "judged SNDR (dB)", f"{judged['least_db']} dB"), rows))
+    corners = list(result["expected"])
+    sized_row = tables["changes"][0]
+    lines.append("The judged fifty are one draw. On the tuning sets below, the loop as sized keeps an expected worst "
+                 "of fifty of " + ", ".join(f"{figure(sized_row['expected'][corner], 2)} dB at {corner}"
+                                             for corner in corners)
+                 + f", and {', '.join(str(sized_row['failing'][corner]) for corner in corners)} of the {TUNING_SETS} "
+                 f"sets of fifty fall under {judged['least_db']} dB there, in the same order. The transistor-level "
+                 "sndr bench is one start, so it carries that risk as well.\n")
+    lines.append(f"The loop shape was chosen by the expected worst of fifty, the mean over {TUNING_SETS} sets of fifty "
+                 f"starts drawn with seed {loop_entries['tuning_seed']}, taking the least over the three corners of both "
+                 "kits. Each row below is one change to the sized loop, with the worst of the judged fifty SQNR at each "
+                 "corner, its effect against the loop as sized (positive where the change helps), and the expected "
+                 "worst of fifty on the tuning sets. The DAC2 weights are those of DAC2 currents of 1/8, 1/7, 1/6 and "
+                 "1/5 of DAC1 at the sized R2, beside the 2/13 as sized, and a zero or a DAC2 weight moved here is not "
+                 "rounded to whole resistor units:\n")
+    rows = []
+    for row in tables["changes"]:
+        cells = [row["label"]]
+        cells += [f"{figure(row['worst'][corner], 2)} ({row['effect'][corner]:+.2f})" for corner in corners]
+        cells += [figure(row["expected"][corner], 2) for corner in corners]
+        rows.append(cells)
+    lines.append(table(["change"] + [f"{corner}, worst of fifty (effect)" for corner in corners]
+                       + [f"{corner}, expected" for corner in corners], rows))
+    trim_result = result["trim"]
+    chosen = trim_result["integrator2_bits"]
+    lines.append("Integrator 2 trimmed by fewer bits than integrator 1, its own rounding swept over seven points "
+                 "from minus to plus half its largest step, and the worst of the judged fifty taken at each corner. "
+                 + (f"The sizing takes {chosen} bits, the fewest from which every larger count reaches "
+                    f"{judged['least_db']} dB at every corner.\n" if chosen is not None else
+                    f"No count reaches {judged['least_db']} dB at every corner, so integrator 2 keeps all "
+                    f"{trim_result['bits']} bits.\n"))
+    rows = [(row["bits"], f"{100 * row['rounding']:.2f} %", *(figure(row["sndr_judged"][corner], 2) for corner in corners),
+             "met" if row["meets"] else "missed") for row in trim_result["integrator2"]]
+    lines.append(table(["bits", "rounding"] + [f"{corner}, judged SNDR (dB)" for corner in corners]
+                       + [f"{judged['least_db']} dB"], rows))
+
     # Swing
     lines.append("Swing\n~~~~~\n")
-    lines.append(f"At -3 dBFS (bin 2 of 1024) over 65,536 cycles and ten starts, at the lowest supply "
+    lines.append(f"At -3 dBFS (bin 2 of 1024) over 65,536 cycles, the largest over the fifty starts and the fits of "
+                 f"all three corners, at the lowest supply "
                  f"({result['inputs']['vdd_low_v']} V), where {result['inputs']['allowed_side_v']:.3f} V per side "
                  f"({result['inputs']['allowed_fs']:.3f} FS differential) is allowed:\n")
-    rows = [(f"{row['gain']:.3f}", f"{row['peak1_fs']:.3f}", f"{row['peak2_fs']:.3f}", f"{100 * row['use']:.0f} %",
+    rows = [(f"{row['gain']:.3f}", f"{row['peak1_fs']:.3f}", f"{row['peak2_fs']:.3f}", f"{100 * row['use']:.1f} %",
              f"{row['margin_v']:.3f}") for row in result["swing"]]
     lines.append(table(("loop gain", "integrator 1 (FS)", "integrator 2 (FS)", "use of the allowed swing",
                         "distance from the rail (V)"), rows))
@@ -364,11 +481,12 @@ def kit_section(kit, description, result, tables, stamp, run, measured):
                      figure(expected["sndr_median"]), figure(expected["sndr_jitter_worst"]),
                      margin(expected["sndr_worst"], LIMITS["sndr"]),
                      margin(expected["sndr_jitter_worst"], LIMITS["sndr_jitter"])))
-    lines.append("Expected SNDR at each bench's loop gain, the thermal sum taken at the corner's temperature:\n")
+    lines.append("Expected SNDR at each bench's loop gain, the worst being that of the fifty starts, and the thermal "
+                 "sum taken at the corner's temperature:\n")
     lines.append(table(("corner", "temperature", "loop gain", "SQNR worst", "SQNR median", "SNDR worst",
                         "SNDR median", "with jitter, worst", "margin on sndr", "margin on sndr_jitter"), rows))
     rows = [(label, figure(median), figure(expected)) for label, median, expected in tables["costs"]]
-    lines.append("OTA and delay costs at loop gain 1 (40 starts):\n")
+    lines.append("OTA and delay costs at loop gain 1 (40 starts, the OTAs moved from their fits at tt):\n")
     lines.append(table(("loop", "median SQNR (dB)", "expected worst of ten (dB)"), rows))
 
     # Block budgets, current and area
@@ -391,10 +509,10 @@ def kit_section(kit, description, result, tables, stamp, run, measured):
                  "active units with its dummy edge, buses and guard ring. The "
                  f"{units} resistor units take about {resistor_area:,.0f} um2 at a {RESISTOR_PITCH_UM} um strip pitch. "
                  "The layout issues replace these estimates with drawn areas.\n")
-    rows = [("sndr", "68 dB", f"{min(e['sndr_worst'] for e in result['expected'].values()):.1f} dB at the worst start",
+    rows = [("sndr", "68 dB", f"{min(e['sndr_worst'] for e in result['expected'].values()):.1f} dB at the worst of fifty",
              margin(min(e["sndr_worst"] for e in result["expected"].values()), LIMITS["sndr"]) + " dB"),
             ("sndr_jitter", "66 dB",
-             f"{min(e['sndr_jitter_worst'] for e in result['expected'].values()):.1f} dB at the worst start",
+             f"{min(e['sndr_jitter_worst'] for e in result['expected'].values()):.1f} dB at the worst of fifty",
              margin(min(e["sndr_jitter_worst"] for e in result["expected"].values()), LIMITS["sndr_jitter"]) + " dB"),
             ("swing_margin", "0.15 V", f"{min(r['margin_v'] for r in result['swing']):.3f} V at the highest loop gain",
              f"{min(r['margin_v'] for r in result['swing']) - 0.15:+.3f} V"),
@@ -421,7 +539,7 @@ def speed(description, result):
         start = time.process_time()
         simulate(loop, 65536, amplitude=10 ** (-3 / 20), tone_bin=2, record=1024, start=np.zeros((batch, 2)))
         rows.append((batch, f"{time.process_time() - start:.1f}"))
-    return ("Model speed\n-----------\n\nCPU time of the sized SG13G2 loop (single-pole OTAs and the decision delay) "
+    return ("Model speed\n-----------\n\nCPU time of the sized SG13G2 loop (OTAs fitted at tt and the decision delay) "
             "over 65,536 cycles, with one thread:\n\n" + table(("runs in the batch", "CPU time (s)"), rows))
 
 

@@ -120,7 +120,7 @@ Each OTA is placed by the block floorplanner, which every block shares. The area
 | cell | SKY130 area (um2) | SKY130 utilization | SG13G2 area (um2) | SG13G2 utilization |
 |---|---|---|---|---|
 | `ota1` | 3,298 (11,331 before) | 0.682 | 4,948 (13,273 before) | 0.685 |
-| `ota2` | 2,123 (7,611 before) | 0.628 | 3,605 (10,539 before) | 0.702 | The design, the measured figures, the device counts, the cost per time point and the two-pole fits fed back into the loop model are in the document Two-stage OTA, and the runs at the crossings in Runs at the crossings, section OTA (both under `doc/`).
+| `ota2` | 2,153 (7,611 before) | 0.629 | 3,544 (10,539 before) | 0.710 | The design, the measured figures, the device counts, the cost per time point and the two-pole fits fed back into the loop model are in the document Two-stage OTA, and the runs at the crossings in Runs at the crossings, section OTA (both under `doc/`).
 
 | command | what it does |
 |---|---|
@@ -152,11 +152,14 @@ The deck reads MOS devices as M elements, while the ngspice schematics call the 
 
 ## Sizing and the behavioural model
 
-The sizing reads `design/dsm.yaml`, the locked limits files and the kit tables in `giaprimlib/sizing/kitdata/`, and fixes every loop coefficient, component, trim setting and block budget of the modulator. Its method, its tables and the places where it departs from the architecture are in the document Modulator sizing, under `doc/`. The behavioural loop model that it uses is in `giaprimlib/behavioural/`, and every SNDR figure of the project comes from `giaprimlib/measure/spectrum.py`.
+The sizing reads `design/dsm.yaml`, the locked limits files, the kit tables in `giaprimlib/sizing/kitdata/` and the two-pole fits of the extracted OTAs in `design/ota_fits.yaml`, and fixes every loop coefficient, component, trim setting and block budget of the modulator. It judges the loop by the worst of fifty starts at each corner with that corner's fitted OTAs. Its method, its tables and the places where it departs from the architecture are in the document Modulator sizing, under `doc/`. The behavioural loop model that it uses is in `giaprimlib/behavioural/`, and every SNDR figure of the project comes from `giaprimlib/measure/spectrum.py`.
+
+The fits name the OTAs that they were taken from. When a change to the sizing redraws an OTA, `build/KIT/sizing.json` says that the fits are stale (`fits.current` is false) and a test fails. You then run `make`, `signoff run` on both dsm configurations and `make ota-fits`, and `make` again, until the two agree.
 
 | command | what it does |
 |---|---|
 | `make kitdata` | measures the kit tables again with ngspice (a few seconds per kit) |
+| `make ota-fits` | writes `design/ota_fits.yaml` from the ac benches of the last `signoff run` of both dsm configurations |
 | `make sizing-report` | sizes both kits and writes `doc/sizing.rst` with the longer tables, taking the OTA currents from the last `signoff run` of each dsm configuration (about 3 CPU minutes) |
 | `make model-speed` | times the behavioural model over 65,536 cycles |
 
