@@ -606,3 +606,7 @@ Cases of the sizing once each extracted OTA's two-pole fit replaced the single-p
      - Major
      - The swing bench starts its outputs at their held levels, and the ac bench skips the first Newton pass. At ss, -40 C and 1.98 V the ac bench still settles falsely, and its check refuses the figures there.
      - The ota2 rows of both dsm configurations, and Runs at the crossings, section OTA, listed under ``crossings:sky130``.
+   * - The sizing with fifty starts, the swing over every corner's fits and the integrator 2 table takes about 2.5 minutes for both kits, against about 48 s before, and it runs in every CI check.
+     - Minor
+     - None. The clean-clone check on two cores (``taskset -c 0,1 bash .ci/run``) took 8 min 48 s of wall time and 13.2 CPU minutes at the commit after this change, against 6 min 08 s and 10 CPU minutes before it, within the specification's 60 minutes.
+     - The CI run of every landing.
