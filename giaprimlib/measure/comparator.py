@@ -1,11 +1,11 @@
 # Comparator benches and their figures
 
 import math
-from pathlib import Path
 
 import numpy as np
 
 from giaprimlib import DesignError
+from giaprimlib.measure import read_table
 
 DIRECTIONS = ("rising", "falling")
 
@@ -17,28 +17,8 @@ CHANGES = 3
 
 def read_wave(path, names):
     """Time and the named columns of a transient wrdata file written with one scale and vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"the bench's waveform {path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     expected = ["time"] + [name.lower() for name in names]
-    if not lines or [word.lower() for word in lines[0]] != expected:
-        heading = " ".join(lines[0]) if lines else "nothing"
-        raise DesignError(f"{path} is headed {heading!r}, expected {' '.join(expected)!r}")
-    rows = []
-    for index, words in enumerate(lines[1:], 2):
-        if len(words) != len(expected):
-            raise DesignError(f"{path} line {index} holds {len(words)} values, expected {len(expected)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise DesignError(f"{path} line {index} holds a value that is not a number: {' '.join(words)}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise DesignError(f"{path} line {index} holds a value that is not finite: {' '.join(words)}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise DesignError(f"{path} holds {len(rows)} time points, expected a record")
-    table = np.array(rows)
+    table = read_table(path, expected, "waveform", "time points, expected a record")
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
         index = int(np.argmax(np.diff(time) <= 0))

@@ -13,6 +13,7 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined, TemplateError
 from giaprimlib import DesignError
 from giaprimlib.cells import BLOCKS
 from giaprimlib.kits import load_kit
+from giaprimlib.measure import read_table
 from giaprimlib.measure.caparray import read
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
@@ -143,28 +144,8 @@ def render(kit_name, sizing, folder):
 
 def read_data(path, names, complex_values=True):
     """Frequencies and the named columns of a wrdata file written with one scale and vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"the bench's response {path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     expected = ["frequency"] + [name for name in names for _ in range(2 if complex_values else 1)]
-    if not lines or [word.lower() for word in lines[0]] != expected:
-        heading = " ".join(lines[0]) if lines else "nothing"
-        raise DesignError(f"{path} is headed {heading!r}, expected {' '.join(expected)!r}")
-    rows = []
-    for index, words in enumerate(lines[1:], 2):
-        if len(words) != len(expected):
-            raise DesignError(f"{path} line {index} holds {len(words)} values, expected {len(expected)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise DesignError(f"{path} line {index} holds a value that is not a number: {' '.join(words)}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise DesignError(f"{path} line {index} holds a value that is not finite: {' '.join(words)}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise DesignError(f"{path} holds {len(rows)} frequencies, expected a sweep")
-    table = np.array(rows)
+    table = read_table(path, expected, "response", "frequencies, expected a sweep")
     frequency = table[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise DesignError(f"{path} does not sweep upward from a positive frequency")
