@@ -164,6 +164,17 @@ def test_missing_fit_fails_plainly(tmp_path):
         fitted.load("sky130", path)
     with pytest.raises(DesignError, match="cannot read the OTA fits"):
         fitted.load("sky130", tmp_path / "absent.yaml")
+    with pytest.raises(DesignError, match="cannot read the OTA fits"):
+        fitted.errors("sky130", tmp_path / "absent.yaml")
+
+    # The fit error that the sizing flags poor fits by
+    del table["sky130"]["tt"]["ota1"]["error"]
+    path.write_text(yaml.safe_dump(table))
+    with pytest.raises(DesignError, match="records no fit error"):
+        fitted.errors("sky130", path)
+    path.write_text("sky130: [unclosed")
+    with pytest.raises(DesignError, match="not valid YAML"):
+        fitted.errors("sky130", path)
 
 
 def test_garbled_fit_fails_plainly(tmp_path):

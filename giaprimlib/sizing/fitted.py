@@ -20,10 +20,10 @@ DRAWN_KEYS = ("devices", "miller_units", "miller_side_um", "zero_length_um", "se
 POOR_FIT = 0.10
 
 
-def drawn(entry):
+def drawn(sized):
     """Digest of an OTA as the sizing draws it and as its bench loads it."""
     try:
-        picked = {key: entry[key] for key in DRAWN_KEYS}
+        picked = {key: sized[key] for key in DRAWN_KEYS}
     except (KeyError, TypeError):
         raise DesignError(f"an OTA entry of the sizing needs {', '.join(DRAWN_KEYS)}") from None
     text = json.dumps(_rounded(picked), sort_keys=True)
@@ -41,8 +41,8 @@ def _rounded(value):
     return value
 
 
-def load(kit, path=FITS):
-    """Each corner's two-pole models of OTA1 and OTA2, and the digests of the OTAs they were fitted on."""
+def entry(kit, path=FITS):
+    """The fits file's entry of one kit."""
     path = Path(path)
     try:
         table = yaml.safe_load(path.read_text())
@@ -52,12 +52,17 @@ def load(kit, path=FITS):
         raise DesignError(f"the OTA fits {path} are not valid YAML: {error}") from None
     if not isinstance(table, dict) or kit not in table:
         raise DesignError(f"{path} holds no OTA fits of kit {kit}")
-    entry = table[kit]
+    return table[kit]
+
+
+def load(kit, path=FITS):
+    """Each corner's two-pole models of OTA1 and OTA2, and the digests of the OTAs they were fitted on."""
+    table = entry(kit, path)
     models = {}
     for corner in CORNERS:
         for ota in OTAS:
             try:
-                values = entry[corner][ota]
+                values = table[corner][ota]
                 zero = values["zero_hz"]
                 model = TwoPole(gain=float(values["gain"]), pole1_hz=float(values["pole1_hz"]),
                                 pole2_hz=float(values["pole2_hz"]), zero_hz=None if zero is None else float(zero))
@@ -67,7 +72,7 @@ def load(kit, path=FITS):
                 raise DesignError(f"{path} {ota} fit of {kit} at {corner}: {error}") from None
             models.setdefault(corner, {})[ota] = model
     try:
-        digests = {ota: str(entry["drawn"][ota]) for ota in OTAS}
+        digests = {ota: str(table["drawn"][ota]) for ota in OTAS}
     except (KeyError, TypeError):
         raise DesignError(f"{path} does not say which drawn OTAs of {kit} were fitted") from None
     return models, digests
@@ -75,9 +80,9 @@ def load(kit, path=FITS):
 
 def errors(kit, path=FITS):
     """Each fit's largest relative error over its window, as the fits file records it."""
-    table = yaml.safe_load(Path(path).read_text())
+    table = entry(kit, path)
     try:
-        return {corner: {ota: float(table[kit][corner][ota]["error"]) for ota in OTAS} for corner in CORNERS}
+        return {corner: {ota: float(table[corner][ota]["error"]) for ota in OTAS} for corner in CORNERS}
     except (KeyError, TypeError, ValueError):
         raise DesignError(f"{path} records no fit error for every OTA and corner of {kit}") from None
 

@@ -146,7 +146,6 @@ ZEROS_HZ = (12e3, 14e3)
 def changes(kit, description, result):
     """Each change of the loop shape or of OTA2, on the judged fifty and on the tuning sets."""
     entries = description["loop"]
-    models, _ = fitted.load(kit)
     loops = {corner: sized_loop(result, description, corner) for corner in fitted.CORNERS}
     judged = fitted.fifty(loops["tt"], entries)
     count = entries["starts"] + entries["more_starts"]
