@@ -43,12 +43,12 @@ The entries in ``design/dsm.yaml`` (``kits.KIT.ota1`` and ``ota2``) set the desi
      - SG13G2 ota2
    * - load C_L (pF)
      - 2.64
-     - 0.76
+     - 0.69
      - 6.47
-     - 1.73
+     - 1.53
    * - design unity-gain frequency of the output stage (MHz)
      - 3.5
-     - 16
+     - 22
      - 2.15
      - 14
    * - gm1 / 2 pi Cc (MHz)
@@ -63,9 +63,9 @@ The entries in ``design/dsm.yaml`` (``kits.KIT.ota1`` and ``ota2``) set the desi
      - 195 in 2
    * - RZ (kOhm), k
      - 49.8, 5
-     - 45.6, 6
+     - 36.4, 6
      - 46.3, 7
-     - 26.6, 7
+     - 30.1, 7
    * - sense resistors (kOhm each)
      - 1000
      - 400
@@ -88,19 +88,19 @@ The entries in ``design/dsm.yaml`` (``kits.KIT.ota1`` and ``ota2``) set the desi
      - 0.35/4 x 2
    * - output sinks W/L x fingers (um)
      - 7.53/2 x 1
-     - 9.87/2 x 1
+     - 12.37/2 x 1
      - 7.06/4 x 1
-     - 6.13/4 x 2
+     - 5.43/4 x 2
    * - output devices W/L x fingers (um)
      - 12.16/1 x 1
-     - 7.96/1 x 2
+     - 9.99/1 x 2
      - 5.5/0.5 x 2
-     - 9.55/0.5 x 2
+     - 8.45/0.5 x 2
    * - design supply current (uA)
      - 18.7
-     - 23.9
+     - 29.5
      - 22.2
-     - 37.0
+     - 33.0
 
 A finger is at most 13 um wide on SKY130, because LU.3 holds every P-diffusion within 15 um of an n-tap and a PMOS row's tap lies 1.72 um past its diffusion. On SG13G2 the limit is 10 um, past which the models scale wrongly.
 
@@ -127,7 +127,7 @@ In all four OTAs the floorplanner puts every part left of the channel, so the ch
 Results
 -------
 
-Every figure below comes from the extracted cells in ``signoff run`` on both dsm configurations, at the commit that placed the OTAs with the block floorplanner. The gain, unity-gain frequency and phase margin are read from the open-loop differential response of ``ota_ac``, which holds the outputs at VCM by a servo that is open at signal frequencies and loads each output as in its integrator. The CMFB margin is read from the common-mode loop broken at NC. The noise is the input-referred density averaged over 1.25 to 20 kHz. The swing gain is the differential gain of ``ota_swing`` with each output 0.15 V from its rail at the corner's supply. Values are tt / ss_hot_rcmin / ff_cold_rcmax.
+Every figure below comes from the extracted cells in ``signoff run`` on both dsm configurations at 2a85a64, with the OTA2s as drawn for the fitted OTAs (section Two-pole fit and the loop). The SKY130 figures are taken in ngspice with the resistors flat over temperature, because ngspice leaves out xhigh_po's declared coefficient (Modulator sizing). The gain, unity-gain frequency and phase margin are read from the open-loop differential response of ``ota_ac``, which holds the outputs at VCM by a servo that is open at signal frequencies and loads each output as in its integrator. The CMFB margin is read from the common-mode loop broken at NC. The noise is the input-referred density averaged over 1.25 to 20 kHz. The swing gain is the differential gain of ``ota_swing`` with each output 0.15 V from its rail at the corner's supply. Values are tt / ss_hot_rcmin / ff_cold_rcmax.
 
 .. list-table::
    :header-rows: 1
@@ -139,19 +139,19 @@ Every figure below comes from the extracted cells in ``signoff run`` on both dsm
    * - DC gain (dB)
      - 70 / 60
      - 78.2 / 75.0 / 80.1
-     - 72.1 / 69.1 / 74.1
+     - 73.5 / 70.5 / 75.4
    * - unity-gain frequency (MHz)
      - 2.5 / 7.5
      - 3.54 / 3.30 / 4.11
-     - 10.5 / 9.47 / 12.8
+     - 10.4 / 9.57 / 12.4
    * - phase margin (deg)
      - 60
      - 66.2 / 62.5 / 69.4
-     - 67.4 / 65.4 / 66.8
+     - 70.6 / 68.1 / 72.4
    * - CMFB phase margin (deg)
      - 45
      - 61.7 / 58.3 / 64.8
-     - 57.4 / 53.0 / 60.9
+     - 57.7 / 53.6 / 61.0
    * - noise (nV/rtHz)
      - 130 / 200
      - 112.8 / 128.4 / 97.1
@@ -159,11 +159,11 @@ Every figure below comes from the extracted cells in ``signoff run`` on both dsm
    * - swing gain (dB)
      - 50 / 40
      - 59.7 / 51.9 / 67.3
-     - 55.1 / 47.9 / 62.5
+     - 55.7 / 48.3 / 63.2
    * - input pair margin (mV)
      - 50
      - 284 / 195 / 366
-     - 300 / 211 / 383
+     - 298 / 210 / 381
    * - tail margin (mV)
      - 50
      - 175 / 101 / 245
@@ -171,7 +171,7 @@ Every figure below comes from the extracted cells in ``signoff run`` on both dsm
    * - supply current (uA)
      - 30 / 50
      - 22.1 / 25.5 / 18.8
-     - 28.5 / 33.0 / 24.1
+     - 35.3 / 41.1 / 29.7
 
 .. list-table::
    :header-rows: 1
@@ -183,19 +183,19 @@ Every figure below comes from the extracted cells in ``signoff run`` on both dsm
    * - DC gain (dB)
      - 70 / 60
      - 58.5 / 53.7 / 63.4, missed
-     - 60.1 / 55.8 / 64.4, missed at ss
+     - 59.6 / 55.2 / 64.1, missed at tt and ss
    * - unity-gain frequency (MHz)
      - 2.5 / 7.5
      - 3.25 / 2.75 / 4.94
-     - 9.09 / 7.71 / 13.2
+     - 9.09 / 7.58 / 13.9
    * - phase margin (deg)
      - 60
      - 68.8 / 62.1 / 72.0
-     - 67.4 / 63.2 / 68.3
+     - 67.5 / 63.3 / 65.1
    * - CMFB phase margin (deg)
      - 45
      - 73.2 / 70.2 / 76.9
-     - 58.1 / 57.2 / 57.3
+     - 58.2 / 57.3 / 57.2
    * - noise (nV/rtHz)
      - 90 / 150
      - 97.8 / 119.0 / 74.5, missed
@@ -203,11 +203,11 @@ Every figure below comes from the extracted cells in ``signoff run`` on both dsm
    * - swing gain (dB)
      - 50 / 40
      - 46.6 / 40.1 / 55.7, missed
-     - 47.6 / 41.3 / 56.5
+     - 47.6 / 41.2 / 56.5
    * - input pair margin (mV)
      - 50
      - 237 / 118 / 369
-     - 266 / 151 / 392
+     - 268 / 153 / 394
    * - tail margin (mV)
      - 50
      - 192 / 112 / 269
@@ -215,9 +215,9 @@ Every figure below comes from the extracted cells in ``signoff run`` on both dsm
    * - supply current (uA)
      - 30 / 50
      - 28.0 / 29.5 / 26.0
-     - 45.9 / 48.6 / 42.1
+     - 39.9 / 42.4 / 36.5
 
-On SG13G2 two stages of low-voltage devices at 1.08 V do not reach the DC gain. Shorter and wider input devices were tried and gave 51.6 to 54.4 dB at ss. Cascodes on the first stage, at schematic level with an ideal gate voltage, gave 73 to 76 dB at 0.75 V, but 0.65 V and 0.85 V fail, and no bias that holds this window over the corners was built. The OTA1 noise was tried at L 2 um (117.1 nV/rtHz), at 8 um a finger (109.3, with the phase margin down to 58.4 degrees) and with the loads at gm/Id 5 (117.4). Each miss is listed in ``signoff/pending`` with its best figure. Placed again by the floorplanner, every OTA met and missed the same rows as before. Its DC gain, noise, swing gain, saturation margins and current are unchanged to the figures shown, its unity-gain frequency moved by under 2%, and its phase margin rose by 0.8 to 5.1 degrees, because its wiring carries about a fifth less capacitance. The common-mode margin of the SG13G2 ota2 rose by 4.8 to 6.7 degrees, and that of the SKY130 ota2 moved by under 0.5 degrees.
+On SG13G2 two stages of low-voltage devices at 1.08 V do not reach the DC gain. Shorter and wider input devices were tried and gave 51.6 to 54.4 dB at ss. Cascodes on the first stage, at schematic level with an ideal gate voltage, gave 73 to 76 dB at 0.75 V, but 0.65 V and 0.85 V fail, and no bias that holds this window over the corners was built. The OTA1 noise was tried at L 2 um (117.1 nV/rtHz), at 8 um a finger (109.3, with the phase margin down to 58.4 degrees) and with the loads at gm/Id 5 (117.4). Each miss is listed in ``signoff/pending`` with its best figure. Placed again by the floorplanner, every OTA met and missed the same rows as in its first layout. Its DC gain, noise, swing gain, saturation margins and current did not change to the precision of these tables, its unity-gain frequency moved by under 2%, and its phase margin rose by 0.8 to 5.1 degrees, because its wiring carries about a fifth less capacitance. The common-mode margin of the SG13G2 ota2 rose by 4.8 to 6.7 degrees, and that of the SKY130 ota2 moved by under 0.5 degrees. That comparison is of the OTA2s before their redraw.
 
 Area, device count and simulation cost
 --------------------------------------

@@ -96,7 +96,7 @@ Every mirror is one row of two-finger units laid out as a palindrome, so each de
 | `caparray_s_a_value`, `caparray_s_b_value` | 261 to 369 fF (SKY130), 715 to 925 fF (SG13G2) | four units from the kit's low-cap corner to its high-cap corner, with 6% more above for the wiring |
 | `caparray_m_ratio` | at most 0.5% | the worst trim group of `caparray_m` against its design count, each group's capacitance over the 1-unit group's |
 | `resarray_s_ratio` | 0.995 to 1.005 | resistance of B over A in `resarray_s`, 10 mV across each |
-| `resarray_s_a_value`, `resarray_s_b_value` | 333 to 470 kOhm (SKY130), 128 to 297 kOhm (SG13G2) | four units from the kit table's low-resistance corner at 85 C to its high corner at -40 C, 2% either side |
+| `resarray_s_a_value`, `resarray_s_b_value` | 333 to 470 kOhm (SKY130), 128 to 297 kOhm (SG13G2) | four units from the kit table's low-resistance corner at 85 C to its high corner at -40 C, 2% either side; the SKY130 table is an ngspice run, which leaves out xhigh_po's declared temperature coefficient, so its resistor is flat over temperature (Modulator sizing) |
 | `switchquad_m_ron` | at most 8.7 kOhm (SKY130), 4.5 kOhm (SG13G2) | 1.5 times the worst reading of the drawn quad at VCM, with wire resistance |
 | `switchquad_m_path_difference` | at most 4.3% (SKY130), 0.17% (SG13G2) | 1.5 times the worst difference between the two paths of a phase |
 | `mirror_m_ratio` | 3.96 to 4.04 | 1% of the design ratio of `mirror_m_ring`, with the output drain at the reference drain voltage and wire resistance |
